@@ -1,0 +1,33 @@
+# watsd2 build and sign-off
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all sim test unit signoff bench clean
+
+all: test
+
+# whole modulator at one corner, printing its figures
+sim:
+	$(SIGNOFF) sim signoff/watsd2.toml mod_dc --corner $(CORNER)
+	$(SIGNOFF) sim signoff/watsd2.toml mod_sine --corner $(CORNER)
+
+# one bench while designing: make bench BENCH=ota1_ac CORNER=ss
+bench:
+	$(SIGNOFF) sim signoff/watsd2.toml $(BENCH) --corner $(CORNER)
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q -n 4 tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+clean:
+	rm -rf build spec

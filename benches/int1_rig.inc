@@ -1,0 +1,28 @@
+* int1 rig: first integrator with its loop-break pins open, second integrator as load
+.include benches/stimulus.inc
+
+Xint1 vdd 0 inp inn refp refn outp outn sump sumn otainp otainn cms cmc vcmo vcmi ib1
++ p1 p1b p2 p2b p1d p1db dp dpb dn dnb rsti int1
+
+* loop breaks: differential injection at the ota1 inputs, common mode at the CMFB pins
+Vinjp otainp sump dc 0 ac 0 180
+Vinjn otainn sumn dc 0 ac 0
+Vinjc cmc cms dc 0 ac 0
+Iinjp 0 sump dc 0 ac 0
+Iinjn 0 sumn dc 0 ac 0 180
+Iinjc 0 cms dc 0 ac 0
+
+* floating nodes held through noiseless resistors, 1 Tohm in the transient
+Rhsp sump hsp 1T noisy=0
+Vhsp hsp 0 dc {vdd/4}
+Rhsn sumn hsn 1T noisy=0
+Vhsn hsn 0 dc {vdd/4}
+Rhcm cms hcm 1T noisy=0
+Vhcm hcm 0 dc {vdd/2}
+
+* load: int2 held in reset so that v2 stays put, comparator on its output
+Xint2 vdd 0 outp outn refp refn v2p v2n s2p s2n s2p s2n cm2 cm2 vcmo vcmi ib2
++ p1 p1b p2 p2b p1d p1db dp dpb dn dnb vdd int2
+Xcmp vdd 0 v2p v2n ckc yq yqb comparator
+Cw_outp outp 0 6f
+Cw_outn outn 0 6f

@@ -1,0 +1,20 @@
+ota1 open-loop gain and loop margins in the first integrator
+.param vdd=1.2
+.param tclk=195.3125n
+.param nclk=40
+* -FS input with Y = 0 moves no charge, so the held phase 2 sits at a balanced output
+.param vin=-0.5
+.csparam vdd={vdd}
+.csparam tclk={tclk}
+.csparam nclk={nclk}
+.include cells/int1.spice
+.include cells/int2.spice
+.include benches/int1_rig.inc
+
+Vrst rsts 0 dc 0 pwl(0 {vdd} {8*tclk} {vdd} {8*tclk+1n} 0)
+Vy ys 0 dc 0
+Vforce force 0 dc 0
+
+.include benches/hold.inc
+.include benches/loop_margins.inc
+.end

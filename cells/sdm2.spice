@@ -1,0 +1,49 @@
+* watsd2 modulator top level
+.subckt sdm2 VDD VSS VINP VINN VREFP VREFN CLK RST Y
+
+* references and bias
+Xbias VDD VSS IB1 IB2 VCMO VCMI bias
+
+* phase generator
+Xclk VDD VSS CLK RST Y P1 P1B P1D P1DB P2 P2B DP DPB DN DNB CKC RSTI clkgen
+
+* first integrator, loop-break pins joined here
+Xint1 VDD VSS VINP VINN VREFP VREFN V1P V1N SUM1P SUM1N SUM1P SUM1N CM1 CM1 VCMO VCMI IB1
++ P1 P1B P2 P2B P1D P1DB DP DPB DN DNB RSTI int1
+
+* second integrator
+Xint2 VDD VSS V1P V1N VREFP VREFN V2P V2N SUM2P SUM2N SUM2P SUM2N CM2 CM2 VCMO VCMI IB2
++ P1 P1B P2 P2B P1D P1DB DP DPB DN DNB RSTI int2
+
+* quantizer
+Xcmp VDD VSS V2P V2N CKC Y YB comparator
+
+* clock line loads, 20 fF each
+Cw_clk CLK VSS 20f
+Cw_rst RST VSS 20f
+Cw_p1 P1 VSS 20f
+Cw_p1b P1B VSS 20f
+Cw_p1d P1D VSS 20f
+Cw_p1db P1DB VSS 20f
+Cw_p2 P2 VSS 20f
+Cw_p2b P2B VSS 20f
+Cw_dp DP VSS 20f
+Cw_dpb DPB VSS 20f
+Cw_dn DN VSS 20f
+Cw_dnb DNB VSS 20f
+Cw_ckc CKC VSS 20f
+Cw_rsti RSTI VSS 20f
+
+* signal and reference routes, 0.15 fF/um
+Cw_v1p V1P VSS 6f
+Cw_v1n V1N VSS 6f
+Cw_v2p V2P VSS 4f
+Cw_v2n V2N VSS 4f
+Cw_y Y VSS 5f
+Cw_vcmo VCMO VSS 15f
+Cw_vcmi VCMI VSS 15f
+Cw_ib1 IB1 VSS 3f
+Cw_ib2 IB2 VSS 3f
+Cw_refp VREFP VSS 15f
+Cw_refn VREFN VSS 15f
+.ends

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each row gives a failing case that the review
+worked through, its severity, the fix now in the design, and the test or run
+that covers it. Rows 13 to 15 come from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The ota1 gain row read as loop gain. With β of about 0.6 in phase 2 an
+       OTA of 48 dB open-loop gain reads 43.8 dB and fails everywhere.
+     - high
+     - The figure is the open-loop gain of ota1 in its phase-2 network, read
+       at 10 Hz. ota1 is sized for 53 dB or more at every condition.
+     - ota1_ac at 12 conditions. A test of the gain extraction on a known
+       one-pole amplifier is not written yet.
+   * - 2
+     - Full scale stays 0.5 V at 1.08 V, so v1 still peaks at ±0.34 V per
+       side. An OTA that clips at ±0.30 V gives 55.6 dB SNDR at −6 dBFS.
+     - high
+     - ota1 gives ±0.36 V per side with 40 dB or more at every supply, its
+       output stack in weak inversion. The model takes gain against swing.
+     - The model bench, not built yet.
+   * - 3
+     - Held in phase 2, the summing and CMFB nodes touch only capacitors,
+       gates and open switches, so a plain .op sets them by leakage and can
+       rail the outputs.
+     - medium
+     - A clocked transient settles those nodes, the deck holds them through
+       1 TΩ noiseless resistors and stops without figures if the output
+       common mode is more than 20 mV from VCMO.
+     - ota1_ac, ota2_ac, int1_noise
+   * - 4
+     - Two free-running chaotic runs were compared on peak swing, which a
+       correct design fails at some corner about 7 times in 8.
+     - high
+     - The model runs in lockstep with the transistor run from its Y and
+       input samples, and v1 is sampled once a cycle at the end of phase 1.
+     - The model bench, not built yet.
+   * - 5
+     - At ss with wcs capacitors, 250 µS of input gm and 60° of margin give
+       84 ns of settling.
+     - medium
+     - gm_in of 330 µS or more, a tail of 100 µA or more and 65° of margin
+       in phase 2 as design targets.
+     - int1_settle at 12 conditions
+   * - 6
+     - With the DAC sign flipped no charge moves, so a settling bench with no
+       step passes. At reltol 1e-3 the node error exceeds the 0.5 mV band.
+     - medium
+     - The step must be +0.500 V differential within 2% before it is timed,
+       at reltol 1e-5.
+     - int1_settle and the tests of the settling script (known exponential,
+       half step, inverted step, swapped phase, missing input). The
+       swapped-phase fault is not built yet.
+   * - 7
+     - Referring .noise by the network gain multiplies the OTA noise by 3.3,
+       so a 19.7 µV design prints 48 µV.
+     - medium
+     - The phase-2 part is the differential noise across Cs1, white part over
+       the OSR and flicker integrated over the band, plus 2kT/(Cs1·OSR).
+     - int1_noise, and the noise script's test on an RC network whose answer
+       is kT/C
+   * - 8
+     - A 256-cycle mean carries up to 0.0098 of window error, so a 10 mV
+       offset can take a mismatch sample to 0.0304 from 0.25.
+     - low
+     - Untrimmed input-referred offset of 8 mV differential or less.
+     - bitstream_mean_mismatch, 4 samples
+   * - 9
+     - β rises to 0.86 in phase 1 and to 1 in reset, so 60° in phase 2
+       becomes about 43°.
+     - low
+     - 65° in phase 2 as the target, and the margins in phase 1 and reset
+       are printed with 45° as their target.
+     - ota1_ac and ota2_ac
+   * - 10
+     - A Hann window over one period picks up DC, so a 10 mV offset moves
+       the sine gain by 0.35 dB.
+     - low
+     - The fundamental comes from a least-squares fit of sine, cosine and DC.
+     - mod_sine, and a script test with 0.04 FS of DC
+   * - 11
+     - CI reached its 30-minute aim with no margin.
+     - low
+     - The swapped-phase fault aims at int1_settle. The CPU time per clock
+       is measured and the CI time recorded.
+     - CI log and the README
+   * - 12
+     - The switched-capacitor CMFB corrects about a fifth of its error per
+       cycle, so a floating start needs about 29 cycles.
+     - low
+     - Whole-modulator decks run 8 reset cycles and 32 lead-in cycles
+       before the measured window.
+     - mod_dc, mod_sine
+   * - 13
+     - An SNDR tone at the 20 kHz band edge puts every harmonic out of band,
+       so a −70 dBc third harmonic is never seen.
+     - high
+     - The SNDR tone is a coherent odd bin near 3 kHz (bin 37 of 2¹⁶), so
+       harmonics two to six are in band.
+     - The model bench, not built yet. Its SNDR script must be tested with a
+       known third harmonic.
+   * - 14
+     - SNDR is only evaluated at ss 1.08 V 0 °C and ff 1.32 V 85 °C, but the
+       output stack is squeezed most at 1.08 V and 85 °C.
+     - medium
+     - The model bench takes gain against swing, settling and noise at
+       1.08 V and 1.32 V and at 0 °C and 85 °C for each process corner, and
+       prints the lowest SNDR.
+     - The model bench, not built yet.
+   * - 15
+     - Settling timed against the end of an ordinary phase 2 hides a slow
+       tail. A 0.4% tail with a 100 ns time constant reads about 70 ns
+       instead of 139 ns.
+     - medium
+     - The measured phase 2 is held for 650 ns and the ±0.1% band is centred
+       on the value reached there.
+     - int1_settle, and a settling-script test with that tail

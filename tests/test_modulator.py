@@ -1,0 +1,116 @@
+import math
+
+import numpy as np
+import pytest
+
+import modulator
+import waveform as wave
+
+PERIOD = 195.3125e-9
+VDD = 1.2
+CYCLES = 300
+
+
+def ideal_loop(u):
+    """Second-order Boser-Wooley loop in full-scale units."""
+    v1 = v2 = 0.0
+    bits, first = [], []
+    for sample in u:
+        bit = 1.0 if v2 >= 0 else -1.0
+        bits.append(bit)
+        first.append(v1)
+        v1, v2 = v1 + 0.5 * (sample - bit), v2 + 0.5 * (v1 - bit)
+    return np.array(bits), np.array(first)
+
+
+def record(path, u_of_time, invert=False, bit_gain=1.0, y_delay=3e-9, v1_offset=0.0):
+    """A record shaped like the mod_dc and mod_sine wrdata files."""
+    falls = np.arange(CYCLES) * PERIOD + PERIOD / 2
+    u = u_of_time(falls)
+    bits, v1 = ideal_loop(bit_gain * u)
+    if invert:
+        bits = -bits
+    time = np.arange(0, CYCLES * PERIOD, 1e-9)
+    phase = np.mod(time, PERIOD)
+    clk = np.where(phase < PERIOD / 2, VDD, 0.0)
+    # decision at each fall, held until the next fall
+    index = np.clip(np.floor((time - PERIOD / 2 - y_delay) / PERIOD).astype(int), -1, CYCLES - 1)
+    y = np.where(index >= 0, (bits[np.maximum(index, 0)] > 0) * VDD, 0.0)
+    vin = u_of_time(time) * 0.5
+    v1_wave = 0.5 * v1[np.clip(np.floor(time / PERIOD).astype(int), 0, CYCLES - 1)] + v1_offset
+    names = ["time", "v(clk)", "v(y)", "v(inp)", "v(inn)", "v(xdut.v1p)", "v(xdut.v1n)"]
+    columns = [time, clk, y, 0.6 + vin / 2, 0.6 - vin / 2, 0.6 + v1_wave / 2, 0.6 - v1_wave / 2]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return str(path)
+
+
+def constant(level):
+    return lambda t: np.full_like(np.asarray(t, dtype=float), level)
+
+
+def sine(amplitude, frequency=20e3):
+    return lambda t: amplitude * np.sin(2 * math.pi * frequency * np.asarray(t))
+
+
+def test_dc_quarter_scale(tmp_path):
+    figures = modulator.dc_figures(record(tmp_path / "a.txt", constant(0.25)), 40, 256)
+    assert figures["bitstream_mean"] == pytest.approx(0.25, abs=0.012)
+
+
+def test_dc_half_input_reads_half(tmp_path):
+    figures = modulator.dc_figures(record(tmp_path / "a.txt", constant(0.125)), 40, 256)
+    assert figures["bitstream_mean"] == pytest.approx(0.125, abs=0.012)
+
+
+def test_dc_inverted_reads_negative(tmp_path):
+    figures = modulator.dc_figures(record(tmp_path / "a.txt", constant(0.25), invert=True), 40, 256)
+    assert figures["bitstream_mean"] == pytest.approx(-0.25, abs=0.012)
+
+
+def test_dc_v1_mean_follows_offset(tmp_path):
+    low = modulator.dc_figures(record(tmp_path / "a.txt", constant(0.25), v1_offset=0.01), 40, 256)
+    high = modulator.dc_figures(record(tmp_path / "b.txt", constant(0.25), v1_offset=0.03), 40, 256)
+    assert high["v1_mean_mv"] - low["v1_mean_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_sine_unity_gain(tmp_path):
+    figures = modulator.sine_figures(record(tmp_path / "a.txt", sine(0.5)), 40, 256, 20e3)
+    assert figures["gain_db"] == pytest.approx(0.0, abs=0.2)
+    assert abs(figures["phase_deg"]) < 10
+
+
+def test_sine_half_gain(tmp_path):
+    path = record(tmp_path / "a.txt", sine(0.5), bit_gain=0.5)
+    figures = modulator.sine_figures(path, 40, 256, 20e3)
+    assert figures["gain_db"] == pytest.approx(-6.02, abs=0.3)
+
+
+def test_sine_dc_does_not_move_gain(tmp_path):
+    offset = lambda t: sine(0.5)(t) + 0.04
+    figures = modulator.sine_figures(record(tmp_path / "a.txt", offset), 40, 256, 20e3)
+    assert figures["gain_db"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_sine_inverted_fails(tmp_path):
+    with pytest.raises(wave.MeasureError):
+        modulator.sine_figures(record(tmp_path / "a.txt", sine(0.5), invert=True), 40, 256, 20e3)
+
+
+def test_bits_read_at_the_wrong_edge_fail(tmp_path):
+    # Y changing at the rising edge instead of after the fall leaves undecided samples
+    path = record(tmp_path / "a.txt", sine(0.5), y_delay=-PERIOD / 2)
+    with pytest.raises(wave.MeasureError):
+        modulator.sine_figures(path, 40, 256, 20e3)
+
+
+def test_short_record_fails(tmp_path):
+    with pytest.raises(wave.MeasureError):
+        modulator.dc_figures(record(tmp_path / "a.txt", constant(0.25)), 40, 300)
+
+
+def test_garbled_record_fails(tests_dir):
+    with pytest.raises(wave.MeasureError):
+        modulator.dc_figures(str(tests_dir / "cases" / "garbled_wrdata.txt"), 40, 256)

@@ -1,0 +1,65 @@
+# watsd2
+
+watsd2 is one channel of a fully differential, second-order, one-bit switched-capacitor
+delta-sigma modulator of the Boser-Wooley kind, built in IHP SG13G2 at 1.2 V for the
+baseband of a portable NMR receiver. It samples at 5.12 MHz and digitises a 20 kHz band
+at an OSR of 128. Full scale is 0.5 V differential peak, set by the reference
+(VREFP − VREFN). Each integrator is a delaying integrator with a gain of 0.5
+(Cs/Ci = 1/2 in cap_cmim), which gives the signal transfer function
+0.25z⁻²/(1 − 1.5z⁻¹ + 0.75z⁻²) and the noise transfer function
+(1 − z⁻¹)²/(1 − 1.5z⁻¹ + 0.75z⁻²), and keeps both integrators inside the headroom of
+the 1.2 V supply.
+
+```
+ VINP/VINN ──►[ int1: Cs1 1 pF, Ci1 2 pF, ota1 ]──v1──►[ int2: Cs2 0.25 pF, Ci2 0.5 pF, ota2 ]──v2──►[ comparator ]──► Y
+ VREFP/VREFN ──► DAC switches of int1 and int2, selected by Y in phase 2 ◄────────────────────────────────┘
+ CLK, RST ──►[ clkgen ]── φ1 φ1d φ2, DAC selects, comparator clock        [ bias ]── OTA currents, VCMO = VDD/2, VCMI = VDD/4
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | one supply for every block |
+| VINP, VINN | analog in | common mode 0.6 V ± 50 mV | differential input, full scale ±0.5 V differential, source up to 1 kΩ per side |
+| VREFP, VREFN | analog in | 0.85 V and 0.35 V | reference, 50 Ω source; VREFP − VREFN sets full scale |
+| CLK | digital in | CMOS | 5.12 MHz, duty cycle 48 to 52%, 1 ns edges |
+| RST | digital in | CMOS, active high | clears both integrators |
+| Y | digital out | CMOS | bitstream, valid from 5 ns after CLK falls until the next fall |
+
+While CLK is high (phase 1) Cs1 samples the input and Cs2 samples v1. When CLK falls the
+comparator resolves v2 and its latch holds Y for one period. While CLK is low (phase 2)
+the input plates of Cs1 and Cs2 are switched to VREFP or VREFN as Y selects, and both
+integrators integrate. A Y of 1 means v2 was positive and subtracts VREFP − VREFN.
+
+## Use
+
+You need the sign-off command `signoff`, ngspice 45 with the kit's OSDI models, the IHP
+SG13G2 PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest
+(`requirements.txt`). On a fresh machine:
+
+    make sim     # the whole modulator at tt, printing its figures
+    make test    # the unit tests, then signoff run on every configuration in signoff/
+
+`make bench BENCH=ota1_ac CORNER=ss` runs one bench at one corner while you design.
+`signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure is on the list in `signoff/pending`, which `.ci/run` prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block (bias, clkgen, ota1, ota2, comparator) and the wiring of int1, int2 and the modulator (sdm2) |
+| benches/ | ngspice decks, one per bench of the sign-off configuration, and their shared rigs |
+| scripts/ | measurements made outside ngspice: bitstream mean and sine fit, settling time, noise folding |
+| tests/ | tests of those measurements, and their input cases |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review and the design notes |
+
+## Simulation cost
+
+SIM_COST
