@@ -9,11 +9,11 @@ vrst rst 0 0
 vclk clksrc 0 pulse(0 {vdd} 10n 1n 1n 96.65n 195.3n)
 rclk clksrc clk 50
 
-* Ramp the differential input from -20 mV to +20 mV over 200 cycles
+* Ramp the differential input from -20 mV to +20 mV over 100 cycles
 * The ramp holds for three cycles first, so the first decisions are settled lows.
 * The range covers four sigma of offset, and a wider one would cost run time.
-vinp inpsrc 0 pwl(0 {vdd/2-10m} 585.9n {vdd/2-10m} 39.6459u {vdd/2+10m})
-vinn innsrc 0 pwl(0 {vdd/2+10m} 585.9n {vdd/2+10m} 39.6459u {vdd/2-10m})
+vinp inpsrc 0 pwl(0 {vdd/2-10m} 585.9n {vdd/2-10m} 20.1164u {vdd/2+10m})
+vinn innsrc 0 pwl(0 {vdd/2+10m} 585.9n {vdd/2+10m} 20.1164u {vdd/2-10m})
 rinp inpsrc inp 1k
 rinn innsrc inn 1k
 cinp inp 0 2p
@@ -57,7 +57,7 @@ cw_inp inp 0 2f
 cw_inn inn 0 2f
 
 .save v(vdd) v(y)
-.tran 10n 40u 0 10n
+.tran 10n 20.5u 0 10n
 
 .control
 run
@@ -70,13 +70,13 @@ let t_last = -1
 
 * Find the last rise of Y and check that Y starts low and ends high
 meas tran y_start find v(y) at=500n > /dev/null
-meas tran y_end find v(y) at=39.95u > /dev/null
+meas tran y_end find v(y) at=20.4u > /dev/null
 meas tran t_last when v(y)=$&half rise=last > /dev/null
 
 * Convert the time of the last rise into the ramp input
-* The decision lags the sample by about 2 ns, which is 0.002 mV of ramp.
-if y_start >= 0 & y_start < half & y_end > half & t_last > 585.9n
-  let offset_mv = -20 + 40*(t_last - 585.9n)/(39.6459u - 585.9n)
+* The decision lags the sample by about 2 ns, which is 0.004 mV of ramp.
+if y_start > -0.5 & y_start < half & y_end > half & t_last > 585.9n
+  let offset_mv = -20 + 40*(t_last - 585.9n)/(20.1164u - 585.9n)
   echo "offset_mv = $&offset_mv"
 else
   echo "no offset: Y did not start low, end high and rise within the ramp"

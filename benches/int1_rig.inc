@@ -18,11 +18,17 @@ Vhsp hsp 0 dc {vdd/4}
 Rhsn sumn hsn 1T noisy=0
 Vhsn hsn 0 dc {vdd/4}
 Rhcm cms hcm 1T noisy=0
-Vhcm hcm 0 dc {vdd/2}
+Vhcm hcm hcmfine dc {vdd/2}
+Vhcmfine hcmfine 0 dc 0
 
 * load: int2 held in reset so that v2 stays put, comparator on its output
-Xint2 vdd 0 outp outn refp refn v2p v2n s2p s2n s2p s2n cm2 cm2 vcmo vcmi ib2
+* In reset int2 pumps charge into its VCMI every cycle, so it has a bias block of its
+* own, and the VCMI and VCMO of int1 stay where the modulator has them.
+Xbias2 vdd 0 ib1load ib2load vcmo2 vcmi2 bias
+Xint2 vdd 0 outp outn refp refn v2p v2n s2p s2n s2p s2n cm2 cm2 vcmo2 vcmi2 ib2load
 + p1 p1b p2 p2b p1d p1db dp dpb dn dnb vdd int2
+* unused IB1 of the second bias block, loaded as ota1 loads it
+Xload1 ib1load ib1load vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 Xcmp vdd 0 v2p v2n ckc yq yqb comparator
 Cw_outp outp 0 6f
 Cw_outn outn 0 6f

@@ -19,7 +19,8 @@ Vhsp hsp 0 dc {vdd/4}
 Rhsn sumn hsn 1T noisy=0
 Vhsn hsn 0 dc {vdd/4}
 Rhcm cms hcm 1T noisy=0
-Vhcm hcm 0 dc {vdd/2}
+Vhcm hcm hcmfine dc {vdd/2}
+Vhcmfine hcmfine 0 dc 0
 
 * load: comparator
 Xcmp vdd 0 outp outn ckc yq yqb comparator

@@ -37,8 +37,9 @@ Cinn inn 0 2p
 
 Xdut vdd 0 inp inn refp refn clk rst y sdm2
 
-* about 300 cycles of the whole modulator: KLU and reltol 1e-3 halve the run time
-.options klu
+* About 300 cycles of the whole modulator: KLU and reltol 1e-3 halve the run time,
+* and a 1 Tohm shunt on every node keeps gear from stalling at clock edges.
+.options klu rshunt=1e12
 Cy y 0 10f
 
 .control

@@ -36,9 +36,11 @@ XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=20u l=0.3u ng=4 ; gm 640 uS at 54 uA, gm
 XMIN FOLDP INN TAIL TAIL sg13_lv_pmos w=20u l=0.3u ng=4 ; bulk on TAIL for 0.35 V of tail headroom at 1.08 V
 
 * folding sinks, half fixed and half under CMFB
-* Seven units per half, not eight, because MPM1 runs 7% above 10 uA at its larger drop.
-XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=31.5u l=0.5u ng=7 ; 7 units, 37.5 uA
-XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=31.5u l=0.5u ng=7 ; 7 units, 37.5 uA
+* The fixed sinks are 7.4 units, not 8, because MPM1 runs above the tail density at its larger
+* drop. The width is set in simulation so that CMC sits within 2.5 mV of VBN over the corners
+* with the bias block's current.
+XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=33.3u l=0.5u ng=7 ; 7.4 units, 39.5 uA
+XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=33.3u l=0.5u ng=7 ; 7.4 units, 39.5 uA
 XMCP FOLDP CMC VSS VSS sg13_lv_nmos w=31.5u l=0.5u ng=7 ; 7 units, 37.5 uA at CMC = VBN
 XMCN FOLDN CMC VSS VSS sg13_lv_nmos w=31.5u l=0.5u ng=7 ; 7 units, 37.5 uA at CMC = VBN
 

@@ -31,8 +31,10 @@ XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=3u l=0.3u ; gm about 130 uS, low so that
 XMIN FOLDP INN TAIL TAIL sg13_lv_pmos w=3u l=0.3u ; bulk on TAIL as in ota1
 
 * folding sinks, half fixed and half under CMFB
-XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=18u l=1u ng=4 ; 4 units, 10 uA
-XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=18u l=1u ng=4 ; 4 units, 10 uA
+* The fixed sinks are 3.5 units, not 4, because the tail runs at a smaller drop than MPM1.
+* The width is set in simulation so that CMC sits within 3.5 mV of VBN over the corners.
+XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=15.75u l=1u ng=4 ; 3.5 units, 8.75 uA
+XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=15.75u l=1u ng=4 ; 3.5 units, 8.75 uA
 XMCP FOLDP CMC VSS VSS sg13_lv_nmos w=18u l=1u ng=4 ; 4 units, 10 uA at CMC = VBN
 XMCN FOLDN CMC VSS VSS sg13_lv_nmos w=18u l=1u ng=4 ; 4 units, 10 uA at CMC = VBN
 

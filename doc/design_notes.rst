@@ -56,10 +56,49 @@ Gain at the edge of the swing
    cascodes now have small NMOS-input boosters as well, which give 40.4 dB
    at ss, 1.08 V, 85 °C.
 
+Sink split with the bias block
+   With the bias block's current in place of an ideal 10 µA, the split of
+   fixed and CMFB-controlled sinks left CMC 2 to 5 mV above its reference in
+   ota1 and 5 to 10 mV below it in ota2, because the PMOS mirrors run at
+   different drain voltages. The fixed sinks were resized (7.4 units in ota1,
+   3.5 units in ota2), which puts CMC within 2.3 mV of its reference in ota1
+   and 3.4 mV in ota2 at the 12 conditions.
+
 ota2 margin in phase 1 and reset
    With only the comparator as load, ota2 had about 20° of phase margin in
    phase 1 and in reset. Each output now carries 200 fF and the input pair
    is smaller.
+
+clkgen
+------
+
+Gap spread and run time of delay cells
+   Chains of four sg13g2_dlygate4sd3_1 cells set the non-overlap gap to only
+   1.53 ns at ff, and at eight transistors a cell they made the clock
+   generator the largest block in the transient. Each gap and the φ2d delay
+   are now one long-channel NMOS (W 0.3 µm, L 1 µm) discharging a MIM
+   capacitor, squared by an inverter, which gives 1.84 ns at ff and 3.53 ns
+   at ss.
+
+comparator
+----------
+
+Hysteresis from the latch
+   With the NAND latch straight on the StrongARM outputs, the comparator
+   repeated its last decision for a +1 mV input, because the latch gates load
+   the two outputs differently in each state. Each output now drives one
+   inverter, which is in the same state after every reset.
+
+Metastable start
+   The operating point put the set-reset latch at mid-rail. A .nodeset in
+   the cell was lost when a mismatch run fell back to source stepping, and Y
+   came up 1. The cell now sets an initial condition on the latch, which
+   holds whether the clock starts high or low.
+
+Start check of the offset bench
+   At ss the offset bench first printed nothing, because Y read -0.9 µV at
+   the start and failed a test for a non-negative level. The test now only
+   asks for a level well below half the supply.
 
 Benches
 -------
@@ -68,23 +107,57 @@ Holding the summing nodes through 1 TΩ
    The plan held the floating summing and CMFB nodes through 1 TΩ for .op,
    .ac and .noise. Gate leakage into those nodes is about 44 pA at tt and up
    to 0.5 nA at ff and 85 °C, which moves a node held through 1 TΩ by volts.
-   The holds are 1 GΩ, and their sources are corrected twice for the
-   leakage, so that the held nodes sit within 2 mV of their settled values.
-   The deck stops without figures otherwise.
+   The holds now used are described under "Holds that cannot set a DC
+   point" below. The deck stops without
+   figures if a held node is more than 2 mV from its settled value.
 
 Voltage injection at the CMFB pins
    The CMFB sense node and the control gate have impedances of the same
    order, so voltage injection alone put the common-mode crossover at
    165 MHz where it is 67 MHz. Every loop is now measured by voltage and by
-   current injection, combined as Middlebrook describes.
+   current injection, combined as in R. D. Middlebrook, "Measurement of loop
+   gain in feedback systems", International Journal of Electronics, 1975.
 
 Feedthrough at the end of phase 2
-   The falling edge of phase 2 couples about 4 mV into v1. The settling
-   script reads the final value 2 ns before the phase-2 line crosses half
-   the supply.
+   The falling edge of phase 2 couples about 4 mV into v1, which the first
+   settling script read as a step that never settled. The script now judges
+   the long phase 2 only up to 2 ns before the phase-2 line crosses half the
+   supply, and reads the final value there.
+
+Holds that cannot set a DC point
+   The .op of the held rig fails gmin and source stepping and falls back to
+   a 10 µs transient, in which a 1 GΩ hold (a time constant of 3 ms) leaves
+   the summing nodes where they start, and a 10^12 H hold stops the fallback
+   altogether. The holds are 1 TΩ during the clocked transient and are
+   lowered to 300 kΩ, at their settled values, for .op, .ac and .noise. They
+   then shunt the summing nodes below about 200 kHz, which leaves the loop
+   crossovers alone but hides the in-band flicker noise across Cs1, so that
+   part is taken from the OTA's input-referred noise in the same run.
+
+Second integrator in reset on a shared VCMI
+   The first loop-margin rig held int2 in reset on the same bias block as
+   int1. In reset int2 pumps charge from its output level into VCMI every
+   cycle, which raised VCMI by 36 to 80 mV and VCMO with it through the
+   ladder, so the bench reported output common-mode errors of 21 to 24 mV
+   for an OTA that holds 4 mV. The int2 load now has a bias block of its own.
+
+Common mode read from an open CMFB loop
+   The CMFB loop has no DC path, so in the held .op the output common mode
+   is the held CMFB node times the open-loop common-mode gain, and a hold
+   that is 14 µV off moved it by 35 mV. The 20 mV check is now made on the
+   transient at the read time against VCMO at that time, and the CMFB hold
+   is trimmed by secant steps until the .op output common mode is within
+   2 mV of the transient's.
+
+Stalls of the whole-modulator transient
+   The whole-modulator transient at tt stopped with 'timestep too small' at
+   node clk after 60 to 125 cycles. A 1 TΩ shunt on every node
+   (rshunt=1e12) lets the same run finish.
 
 Run time of the whole modulator
    The whole modulator (about 320 transistors of PSP, half of them in the
    clock generator) took 16.5 CPU-s per clock at reltol 1e-4 with a 1 ns
    step limit. KLU, reltol 1e-3 and a 2 ns limit bring it to about 7 CPU-s
-   per clock, still seven times the 1 CPU-s budget of the plan.
+   per clock, and the clock generator with current-starved delays in place
+   of delay cells to about 4 CPU-s per clock, still four times the 1 CPU-s
+   budget of the plan.

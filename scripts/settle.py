@@ -17,6 +17,7 @@ STEP = 0.5
 STEP_TOLERANCE = 0.02
 BAND = 1e-3
 LONG_PHASE = 400e-9
+FEEDTHROUGH = 2e-9
 COLUMNS = ["v(p2)", "v(outp)", "v(outn)"]
 
 
@@ -36,7 +37,9 @@ def settle_time(time, phase, v1):
     if len(pulses) != 1:
         raise wave.MeasureError(f"{len(pulses)} phase-2 pulses of 400 ns or more, expected one")
     start, end = pulses[0]
-    before, final = wave.sample(time, v1, [start, end - 2e-9])
+    # the falling edge of phase 2 kicks v1, so the phase is judged up to 2 ns before it
+    end -= FEEDTHROUGH
+    before, final = wave.sample(time, v1, [start, end])
     step = final - before
     if abs(step - STEP) > STEP_TOLERANCE * STEP:
         raise wave.MeasureError(f"step is {step * 1e3:+.1f} mV, expected +{STEP * 1e3:.0f} mV within 2%")

@@ -28,6 +28,13 @@ def test_single_pole_known_answer():
     assert settle_time == pytest.approx(12.2e-9 * math.log(1000), rel=0.01)
 
 
+def test_edge_kick_at_the_end_is_ignored():
+    time, phase, v1 = step_response()
+    kick = (time > START + LONG - 1e-9) & (time < START + LONG + 5e-9)
+    settle_time, _ = settle.settle_time(time, phase, np.where(kick, v1 + 4e-3, v1))
+    assert settle_time == pytest.approx(12.2e-9 * math.log(1000), rel=0.01)
+
+
 def test_slow_tail_is_not_hidden():
     # a 0.4% tail with 100 ns time constant reaches 0.1% only near 139 ns
     time, phase, v1 = step_response(tail=0.002, tail_tau=100e-9)

@@ -38,16 +38,25 @@ integrators integrate. A Y of 1 means v2 was positive and subtracts VREFP − VR
 
 ## Use
 
-You need the sign-off command `signoff`, ngspice 45 with the kit's OSDI models, the IHP
-SG13G2 PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest
-(`requirements.txt`). On a fresh machine:
+You need these tools on the machine:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off command; it runs every bench at every corner and judges each figure against the locked limits |
+| ngspice 45 | every simulation, with the kit's OSDI models (PSP 103, r3_cmc) |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models and the sg13g2_stdcell SPICE netlists |
+| GNU make, Python 3 | the commands below, and NumPy, pytest and pytest-xdist from `requirements.txt` |
+
+On a fresh machine:
 
     make sim     # the whole modulator at tt, printing its figures
     make test    # the unit tests, then signoff run on every configuration in signoff/
 
 `make bench BENCH=ota1_ac CORNER=ss` runs one bench at one corner while you design.
 `signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failure is on the list in `signoff/pending`, which `.ci/run` prints.
+means that every failure is on the list in `signoff/pending`, which `.ci/run` prints, so
+the design is not signed off while that list holds a row. `.ci/run` installs what it
+uses into `build/venv`, runs `make test` and fails on SIGNOFF FAIL or ERROR.
 
 ## Layout of the repository
 
