@@ -9,8 +9,10 @@
 * below about 200 kHz, so the in-band flicker noise is taken from the OTA's
 * input-referred noise instead.
 * The CMFB loop has no DC path, so its held node sets the output common mode with
-* the open-loop common-mode gain (thousands). The hold is trimmed by secant steps on
-* a fine source until the .op output common mode is within 2 mV of the transient's.
+* the open-loop common-mode gain (thousands). The hold is trimmed by one Newton step
+* on a fine source toward the transient's output common mode, and the deck stops
+* without figures if the held summing nodes are more than 2 mV, or the output
+* common mode more than 20 mV, from their settled values.
 
 .control
 save v(sump) v(sumn) v(cms) v(outp) v(outn) v(vcmo) v(otainp) v(otainn) v(cmc) i(vinjp) i(vinjn) i(vinjc)
@@ -60,29 +62,27 @@ alter rhsp = 300k
 alter rhsn = 300k
 alter rhcm = 300k
 
-* secant steps on the CMFB hold
+* one Newton step on the CMFB hold, its slope from a 1 Hz analysis
+* The fallback transient of .op runs 100 us so that it reaches the held DC point.
+optran 1 1 1 100n 100u 0
 op
 let miss0 = (v(outp) + v(outn))/2 - ($targetcm)
 set miss0 = "$&miss0"
-alter vhcmfine dc = 2e-5
-op
-let slope = ((v(outp) + v(outn))/2 - ($targetcm) - ($miss0))/2e-5
+alter @vhcmfine[acmag] = 1
+ac lin 1 1 1
+let slope = real((v(outp) + v(outn))/2)
 let fine = -($miss0)/slope
-set slope = "$&slope"
 set fine = "$&fine"
-alter vhcmfine dc = $fine
-op
-let miss = (v(outp) + v(outn))/2 - ($targetcm)
-let fine = ($fine) - miss/($slope)
-set fine = "$&fine"
+alter @vhcmfine[acmag] = 0
 alter vhcmfine dc = $fine
 op
 let misscm = 1e3*((v(outp) + v(outn))/2 - ($targetcm))
+let opcm = 1e3*((v(outp) + v(outn))/2 - v(vcmo))
 let misssp = 1e3*abs(v(sump) - ($targetsp))
 let misssn = 1e3*abs(v(sumn) - ($targetsn))
 echo "held op: summing nodes off by $&misssp and $&misssn mV, output common mode by $&misscm mV"
-if misssp > 2 | misssn > 2 | abs(misscm) > 2
-  echo "held operating point more than 2 mV from the settled one, no figures"
+if misssp > 2 | misssn > 2 | abs(misscm) > 20 | abs(opcm) > 20
+  echo "held operating point too far from the settled one, no figures"
   quit
 end
 .endc

@@ -31,58 +31,60 @@ XMNXC VBPL VBNY VBPLX VSS sg13_lv_nmos w=2u l=0.5u ; holds MNX at VREF
 XMNX VBPLX VBN VSS VSS sg13_lv_nmos w=4.5u l=0.5u ; 1 sink unit, 5 uA
 
 * input pair
-XMPT TAIL IBIAS VDD VDD sg13_lv_pmos w=215u l=0.5u ng=43 ; 43 units, 107.5 uA (>= 100 uA at ss)
-XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=20u l=0.3u ng=4 ; gm 640 uS at 54 uA, gm/Id 12
-XMIN FOLDP INN TAIL TAIL sg13_lv_pmos w=20u l=0.3u ng=4 ; bulk on TAIL for 0.35 V of tail headroom at 1.08 V
+* The signal branches run at 20 times IBIAS, twice the first cut, so that the first
+* integrator settles in 80 ns at ss with the bias block's 7.6 uA there.
+XMPT TAIL IBIAS VDD VDD sg13_lv_pmos w=430u l=0.5u ng=86 ; 86 units, 215 uA (>= 200 uA at ss)
+XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=40u l=0.3u ng=8 ; gm 1.28 mS at 108 uA, gm/Id 12
+XMIN FOLDP INN TAIL TAIL sg13_lv_pmos w=40u l=0.3u ng=8 ; bulk on TAIL for 0.35 V of tail headroom at 1.08 V
 
 * folding sinks, half fixed and half under CMFB
-* The fixed sinks are 7.4 units, not 8, because MPM1 runs above the tail density at its larger
+* The fixed sinks are 14.8 units, not 16, because MPM1 runs above the tail density at its larger
 * drop. The width is set in simulation so that CMC sits within 2.5 mV of VBN over the corners
 * with the bias block's current.
-XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=33.3u l=0.5u ng=7 ; 7.4 units, 39.5 uA
-XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=33.3u l=0.5u ng=7 ; 7.4 units, 39.5 uA
-XMCP FOLDP CMC VSS VSS sg13_lv_nmos w=31.5u l=0.5u ng=7 ; 7 units, 37.5 uA at CMC = VBN
-XMCN FOLDN CMC VSS VSS sg13_lv_nmos w=31.5u l=0.5u ng=7 ; 7 units, 37.5 uA at CMC = VBN
+XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=66.6u l=0.5u ng=14 ; 14.8 units, 79 uA
+XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=66.6u l=0.5u ng=14 ; 14.8 units, 79 uA
+XMCP FOLDP CMC VSS VSS sg13_lv_nmos w=63u l=0.5u ng=14 ; 14 units, 75 uA at CMC = VBN
+XMCN FOLDN CMC VSS VSS sg13_lv_nmos w=63u l=0.5u ng=14 ; 14 units, 75 uA at CMC = VBN
 
 * NMOS cascodes
-XMNCP OUTP VBNCP FOLDP VSS sg13_lv_nmos w=22u l=0.5u ng=4 ; 25 uA at sink density, gm/gds 23
-XMNCN OUTN VBNCN FOLDN VSS sg13_lv_nmos w=22u l=0.5u ng=4 ; 25 uA at sink density, gm/gds 23
+XMNCP OUTP VBNCP FOLDP VSS sg13_lv_nmos w=44u l=0.5u ng=8 ; 50 uA at sink density, gm/gds 23
+XMNCN OUTN VBNCN FOLDN VSS sg13_lv_nmos w=44u l=0.5u ng=8 ; 50 uA at sink density, gm/gds 23
 
 * NMOS cascode boosters, one per side
 * Without them the NMOS side gives about 46 dB, because these NMOS keep gm/gds near 25 even at long L.
 * The boosters hold each folding node at VREF with a loop gain of about 17.
-XMBTP BTP IBIAS VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 ; 3 units, 7.5 uA
-XMB1P BDP VREF BTP VDD sg13_lv_pmos w=12u l=0.5u ; gm 78 uS, bulk on VDD lifts BTP for output headroom
-XMB2P VBNCP FOLDP BTP VDD sg13_lv_pmos w=12u l=0.5u ; gm 78 uS, gm/gds 49
-XMB3P BDP BDP VSS VSS sg13_lv_nmos w=2u l=1u ; mirror load, L 1u for gm/gds 27
-XMB4P VBNCP BDP VSS VSS sg13_lv_nmos w=2u l=1u ; mirror load, L 1u for gm/gds 27
-XMBTN BTN IBIAS VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 ; 3 units, 7.5 uA
-XMB1N BDN VREF BTN VDD sg13_lv_pmos w=12u l=0.5u ; as XMB1P
-XMB2N VBNCN FOLDN BTN VDD sg13_lv_pmos w=12u l=0.5u ; as XMB2P
-XMB3N BDN BDN VSS VSS sg13_lv_nmos w=2u l=1u ; as XMB3P
-XMB4N VBNCN BDN VSS VSS sg13_lv_nmos w=2u l=1u ; as XMB4P
+XMBTP BTP IBIAS VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 ; 6 units, 15 uA
+XMB1P BDP VREF BTP VDD sg13_lv_pmos w=24u l=0.5u ng=2 ; gm 156 uS, bulk on VDD lifts BTP for output headroom
+XMB2P VBNCP FOLDP BTP VDD sg13_lv_pmos w=24u l=0.5u ng=2 ; gm 156 uS, gm/gds 49
+XMB3P BDP BDP VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ; mirror load, L 1u for gm/gds 27
+XMB4P VBNCP BDP VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ; mirror load, L 1u for gm/gds 27
+XMBTN BTN IBIAS VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 ; 6 units, 15 uA
+XMB1N BDN VREF BTN VDD sg13_lv_pmos w=24u l=0.5u ng=2 ; as XMB1P
+XMB2N VBNCN FOLDN BTN VDD sg13_lv_pmos w=24u l=0.5u ng=2 ; as XMB2P
+XMB3N BDN BDN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ; as XMB3P
+XMB4N VBNCN BDN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ; as XMB4P
 
 * PMOS cascode boosters, one per side
 * These only matter near the top of the swing, where the PMOS cascode drops out of saturation.
 * They hold TOPP and TOPN at the replica drain VBPZ and lift the gain at +-0.36 V, 1.08 V, 85 C
 * from 36 dB to 40 dB. The input devices are short and dense so that their sources sit low enough
 * for the output to reach the cascode gate.
-XMQTP QTP VBN VSS VSS sg13_lv_nmos w=2.25u l=0.5u ; half a sink unit, about 3 uA
-XMQ1P QDP VBPZ QTP VSS sg13_lv_nmos w=0.5u l=0.13u ; 3 uA/um at minimum L for a high Vgs
-XMQ2P VBPCP TOPP QTP VSS sg13_lv_nmos w=0.5u l=0.13u ; 3 uA/um at minimum L for a high Vgs
-XMQ3P QDP QDP VDD VDD sg13_lv_pmos w=1u l=1u ; mirror load, gm/gds 150
-XMQ4P VBPCP QDP VDD VDD sg13_lv_pmos w=1u l=1u ; mirror load, gm/gds 150
-XMQTN QTN VBN VSS VSS sg13_lv_nmos w=2.25u l=0.5u ; as XMQTP
-XMQ1N QDN VBPZ QTN VSS sg13_lv_nmos w=0.5u l=0.13u ; as XMQ1P
-XMQ2N VBPCN TOPN QTN VSS sg13_lv_nmos w=0.5u l=0.13u ; as XMQ2P
-XMQ3N QDN QDN VDD VDD sg13_lv_pmos w=1u l=1u ; as XMQ3P
-XMQ4N VBPCN QDN VDD VDD sg13_lv_pmos w=1u l=1u ; as XMQ4P
+XMQTP QTP VBN VSS VSS sg13_lv_nmos w=4.5u l=0.5u ng=2 ; one sink unit, about 6 uA
+XMQ1P QDP VBPZ QTP VSS sg13_lv_nmos w=1u l=0.13u ng=2 ; 3 uA/um at minimum L for a high Vgs
+XMQ2P VBPCP TOPP QTP VSS sg13_lv_nmos w=1u l=0.13u ng=2 ; 3 uA/um at minimum L for a high Vgs
+XMQ3P QDP QDP VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ; mirror load, gm/gds 150
+XMQ4P VBPCP QDP VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ; mirror load, gm/gds 150
+XMQTN QTN VBN VSS VSS sg13_lv_nmos w=4.5u l=0.5u ng=2 ; as XMQTP
+XMQ1N QDN VBPZ QTN VSS sg13_lv_nmos w=1u l=0.13u ng=2 ; as XMQ1P
+XMQ2N VBPCN TOPN QTN VSS sg13_lv_nmos w=1u l=0.13u ng=2 ; as XMQ2P
+XMQ3N QDN QDN VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ; as XMQ3P
+XMQ4N VBPCN QDN VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ; as XMQ4P
 
 * PMOS cascodes and loads
-XMPCP OUTP VBPCP TOPP VDD sg13_lv_pmos w=50u l=0.5u ng=10 ; 25 uA at 0.46 uA/um, gm/gds 115
-XMPCN OUTN VBPCN TOPN VDD sg13_lv_pmos w=50u l=0.5u ng=10 ; 25 uA at 0.46 uA/um, gm/gds 115
-XMLP TOPP VBPL VDD VDD sg13_lv_pmos w=45u l=0.5u ng=9 ; 9 units, 22.5 uA
-XMLN TOPN VBPL VDD VDD sg13_lv_pmos w=45u l=0.5u ng=9 ; 9 units, 22.5 uA
+XMPCP OUTP VBPCP TOPP VDD sg13_lv_pmos w=100u l=0.5u ng=20 ; 50 uA at 0.46 uA/um, gm/gds 115
+XMPCN OUTN VBPCN TOPN VDD sg13_lv_pmos w=100u l=0.5u ng=20 ; 50 uA at 0.46 uA/um, gm/gds 115
+XMLP TOPP VBPL VDD VDD sg13_lv_pmos w=90u l=0.5u ng=18 ; 18 units, 45 uA
+XMLN TOPN VBPL VDD VDD sg13_lv_pmos w=90u l=0.5u ng=18 ; 18 units, 45 uA
 
 * switched-capacitor CMFB
 * CMS settles at VBN + (output CM - VCMO), so the output CM error equals the offset that CMC needs

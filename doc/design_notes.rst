@@ -64,6 +64,16 @@ Sink split with the bias block
    3.5 units in ota2), which puts CMC within 2.3 mV of its reference in ota1
    and 3.4 mV in ota2 at the 12 conditions.
 
+Settling at ss with the bias block's current
+   At ss, 1.08 V and 0 °C the bias block gives 7.6 µA, so the ota1 tail ran
+   near 80 µA instead of the 100 µA or more that the settling budget needs.
+   int1_settle read 109.7 ns there (schematic, the 650 ns phase 2): v1
+   first kicks 200 mV the wrong way, slews, and then settles with a time
+   constant of about 12 ns. Every signal branch of ota1, with its boosters,
+   now runs at twice its first-cut current from the same references, which
+   keeps every current density and bias voltage and doubles gm and slew
+   rate, for about 0.26 mW more at tt.
+
 ota2 margin in phase 1 and reset
    With only the comparator as load, ota2 had about 20° of phase margin in
    phase 1 and in reset. Each output now carries 200 fF and the input pair

@@ -21,8 +21,9 @@ that covers it. Rows 13 to 15 come from a second reading of the plan.
      - high
      - The figure is the open-loop gain of ota1 in its phase-2 network, read
        at 10 Hz. ota1 is sized for 53 dB or more at every condition.
-     - ota1_ac at 12 conditions. A test of the gain extraction on a known
-       one-pole amplifier is not written yet.
+     - ota1_ac at 12 conditions. The test of the gain extraction on a
+       one-pole amplifier is written but is a listed miss, because the held
+       .op does not converge with that ideal amplifier.
    * - 2
      - Full scale stays 0.5 V at 1.08 V, so v1 still peaks at ±0.34 V per
        side. An OTA that clips at ±0.30 V gives 55.6 dB SNDR at −6 dBFS.
@@ -35,9 +36,11 @@ that covers it. Rows 13 to 15 come from a second reading of the plan.
        gates and open switches, so a plain .op sets them by leakage and can
        rail the outputs.
      - medium
-     - A clocked transient settles those nodes, the deck holds them through
-       1 TΩ noiseless resistors and stops without figures if the output
-       common mode is more than 20 mV from VCMO.
+     - A clocked transient settles those nodes and the deck holds them at
+       those values (through 300 kΩ noiseless resistors, because gate leakage
+       moves a node held through 1 TΩ by volts). It stops without figures if
+       the output common mode is more than 20 mV from VCMO or a held node
+       is more than 2 mV from its settled value.
      - ota1_ac, ota2_ac, int1_noise
    * - 4
      - Two free-running chaotic runs were compared on peak swing, which a

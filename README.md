@@ -71,4 +71,11 @@ uses into `build/venv`, runs `make test` and fails on SIGNOFF FAIL or ERROR.
 
 ## Simulation cost
 
-SIM_COST
+The whole-modulator transient costs about 3.8 CPU-s per clock at tt: a 70-cycle run of
+the mod_sine deck took 269 CPU-s on one core (schematic, ngspice 45 with KLU, reltol 1e-3
+and a 2 ns step limit, the operating point included). That is four times the 1 CPU-s per
+clock of the plan. About 320 PSP transistors are evaluated at some 200 time points per
+clock, because every clock edge forces short steps. Each mod_dc or mod_sine run covers
+296 clocks and takes about 20 to 30 minutes.
+
+CI_TIME
