@@ -38,14 +38,16 @@ echo "cs1_ff = $&cs1ff"
 alter @vinjp[acmag] = 1
 alter @vinjp[acphase] = 0
 noise v(cs1) vinjp dec 20 10 100g
-setplot noise1
+
+* the spectrum is the plot before the integrated one
+setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata int1_noise.txt onoise_spectrum
 
 * ota1 input-referred noise, for the in-band flicker that the holds shunt at Cs1
 noise v(outp, outn) vinjp dec 20 10 100g
-setplot noise3
+setplot previous
 wrdata int1_ota_noise.txt inoise_spectrum
 .endc
 .end

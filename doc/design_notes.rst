@@ -134,6 +134,12 @@ Feedthrough at the end of phase 2
    the long phase 2 only up to 2 ns before the phase-2 line crosses half the
    supply, and reads the final value there.
 
+Noise plots after other analyses
+   ngspice numbers its plots across analysis types, so after the held .op
+   and the 1 Hz analysis the noise spectrum was no longer plot noise1 and
+   every int1_noise run of the CI sign-off gave no value. The deck now takes
+   the plot just before the integrated one (setplot previous).
+
 Holds that cannot set a DC point
    The .op of the held rig fails gmin and source stepping and falls back to
    a 10 µs transient, in which a 1 GΩ hold (a time constant of 3 ms) leaves
@@ -160,9 +166,22 @@ Common mode read from an open CMFB loop
    2 mV of the transient's.
 
 Stalls of the whole-modulator transient
-   The whole-modulator transient at tt stopped with 'timestep too small' at
-   node clk after 60 to 125 cycles. A 1 TΩ shunt on every node
-   (rshunt=1e12) lets the same run finish.
+   The whole-modulator transient stops with 'timestep too small', reported at
+   a node fed through 50 Ω from the bench (clk, rst or refp) or at the bias
+   start-up node, somewhere between 2 and 57 µs of the 57.8 µs run. These
+   settings were tried on the mod_sine and mod_dc decks at tt with the first
+   ota1 (schematic, one 296-cycle run each): gear with KLU, reltol 1e-3 and
+   a 1 TΩ shunt on every node (mod_dc finished twice, mod_sine stopped at
+   52.6 µs twice); the same without KLU (stopped at 5.1 and 54.2 µs); trap
+   with KLU (28.5 and 54.9 µs); itl4=50 (52.6 µs), with abstol 1e-10 too
+   (8.3 and 55.8 µs); maxord=1 (1.9 µs); gmin 1e-10 (26.0 µs); looser
+   abstol, vntol and chgtol (22.5 µs); 1 pF on the clk and rst pins
+   (44.6 µs); trtol=2 (5.9 µs); the sine started after reset (38.0 µs). The
+   decks keep gear, KLU, reltol 1e-3 and the shunt, and stop without figures
+   when the transient ends early. With ota1 at twice the current, every
+   whole-modulator run of the CI sign-off stopped after 2.4 to 13.7 µs
+   (mod_dc at tt, ss, ff and four mismatch samples, mod_sine at tt). The
+   cause is not found yet.
 
 Run time of the whole modulator
    The whole modulator (about 320 transistors of PSP, half of them in the

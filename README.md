@@ -18,7 +18,36 @@ the 1.2 V supply.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from schematic simulations (no layout is drawn yet) in the
+`signoff run` of 2026-12-20 that CI made on 8 cores, except the noise figure, which
+comes from `signoff sim signoff/watsd2.toml int1_noise --corner tt --at temp=85 --at vdd=1.32`
+on the same design after a fix to the noise deck. Each row is judged at the tt, ss and ff
+corners, and where the table says so at 1.08 and 1.32 V and at 0 and 85 °C at each of them.
+The design is not signed off: every row below except the bias start-up stands in
+`signoff/pending`.
+
+| Row | Limit | Measured (schematic) | Status |
+|---|---|---|---|
+| ota1 open-loop gain, phase-2 network, 10 Hz | ≥ 48 dB | 61.1 to 67.4 dB at 9 of 12 conditions | no value at ss 1.08 V 0 °C, ss 1.32 V 0 °C, ff 1.32 V 85 °C (held .op fails) |
+| ota1 loop phase margin, phase 2 | ≥ 60° | 81.1 to 88.8° at the same 9 | as above |
+| ota1 common-mode loop phase margin | ≥ 45° | 67.1 to 72.3° at the same 9 | as above |
+| ota2 loop phase margin, phase 2 | ≥ 60° | 89.9 to 91.9° at 9 of 12 | no value at 3 conditions |
+| ota2 common-mode loop phase margin | ≥ 45° | 89.8 to 91.7° at 9 of 12 | no value at 3 conditions |
+| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 16.7 to 54.8 ns at 11 of 12 | no value at ss 1.32 V 0 °C (initial .op fails) |
+| in-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 44.0 µVrms at tt 1.32 V 85 °C | missed, ota1 flicker |
+| bias reference current after a 1 ms supply ramp | 5 to 20 µA | 7.62 to 14.87 µA at all 12 | met |
+| bitstream mean at +0.25 FS, 256 cycles | 0.22 to 0.28 | not measured | whole-modulator transient stops early |
+| bitstream mean under mismatch, 4 samples | 0.22 to 0.28 | not measured | as above |
+| sine gain at −6 dBFS, 20 kHz, tt | ±0.5 dB | not measured | as above |
+| supply power at tt | ≤ 0.85 mW | not measured | as above |
+| comparator offset, 8 samples at tt (not binding) | none | sigma 7.64 mV | reported |
+| SNDR, swing agreement, decimator rows | | not built | the model and sinc3_decim come later |
+
+With the first ota1 (half the current of the present one) the whole-modulator DC run
+finished at tt and gave a bitstream mean of exactly 0.25 (`signoff sim signoff/watsd2.toml
+mod_dc --corner tt`), which shows the loop works. The present design stops the same
+transient with 'timestep too small' after a few microseconds at every corner; see the
+design notes.
 
 ## Ports
 
@@ -72,10 +101,12 @@ uses into `build/venv`, runs `make test` and fails on SIGNOFF FAIL or ERROR.
 ## Simulation cost
 
 The whole-modulator transient costs about 3.8 CPU-s per clock at tt: a 70-cycle run of
-the mod_sine deck took 269 CPU-s on one core (schematic, ngspice 45 with KLU, reltol 1e-3
+the mod_sine deck with the first ota1 took 269 CPU-s on one core (schematic, ngspice 45 with KLU, reltol 1e-3
 and a 2 ns step limit, the operating point included). That is four times the 1 CPU-s per
 clock of the plan. About 320 PSP transistors are evaluated at some 200 time points per
 clock, because every clock edge forces short steps. Each mod_dc or mod_sine run covers
 296 clocks and takes about 20 to 30 minutes.
 
-CI_TIME
+`make test` took 2859 s (48 minutes) of wall time on 8 cores in CI, over the 30-minute
+aim. The longest items are the 12 int1_settle runs at reltol 1e-5 (about 12 minutes each)
+and the whole-modulator runs.
