@@ -181,7 +181,11 @@ Stalls of the whole-modulator transient
    when the transient ends early. With ota1 at twice the current, every
    whole-modulator run of the CI sign-off stopped after 2.4 to 13.7 µs
    (mod_dc at tt, ss, ff and four mismatch samples, mod_sine at tt). The
-   cause is not found yet.
+   cause is not found yet. A 30-cycle repeat of the tt mod_dc run, which
+   stops at 2.44 µs, ran through without the comparator's initial condition
+   on its latch, and also with a 0.5 ns step limit; replacing the bias
+   start-up's 100 µm pull-up did not help (5.28 µs). Full-length runs of
+   those two changes are the next step.
 
 Run time of the whole modulator
    The whole modulator (about 320 transistors of PSP, half of them in the
