@@ -184,8 +184,9 @@ Stalls of the whole-modulator transient
    cause is not found yet. A 30-cycle repeat of the tt mod_dc run, which
    stops at 2.44 µs, ran through without the comparator's initial condition
    on its latch, and also with a 0.5 ns step limit; replacing the bias
-   start-up's 100 µm pull-up did not help (5.28 µs). Full-length runs of
-   those two changes are the next step.
+   start-up's 100 µm pull-up did not help (5.28 µs). Full mod_sine runs
+   with either change stopped as well (17.9 and 14.5 µs), so neither is the
+   cause.
 
 Run time of the whole modulator
    The whole modulator (about 320 transistors of PSP, half of them in the
