@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan. Each row gives a failing case that the review
-worked through, its severity, the fix now in the design, and the test or run
-that covers it. Rows 13 to 15 come from a second reading of the plan.
+Each row gives a failing case found in the plan before design work, its
+severity, the fix now in the design, and the test or run that covers it.
+Rows 13 to 15 come from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
