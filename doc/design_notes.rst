@@ -184,9 +184,10 @@ Stalls of the whole-modulator transient
    cause is not found yet. A 30-cycle repeat of the tt mod_dc run, which
    stops at 2.44 µs, ran through without the comparator's initial condition
    on its latch, and also with a 0.5 ns step limit; replacing the bias
-   start-up's 100 µm pull-up did not help (5.28 µs). Full mod_sine runs
-   with either change stopped as well (17.9 and 14.5 µs), so neither is the
-   cause.
+   start-up's 100 µm pull-up did not help (5.28 µs). Without the initial
+   condition the full tt mod_dc run went through all 296 cycles, but full
+   mod_sine runs with either change stopped as well (17.9 and 14.5 µs), so
+   neither is the whole cause.
 
 Run time of the whole modulator
    The whole modulator (about 320 transistors of PSP, half of them in the
