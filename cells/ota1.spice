@@ -31,16 +31,16 @@ XMNXC VBPL VBNY VBPLX VSS sg13_lv_nmos w=2u l=0.5u ; holds MNX at VREF
 XMNX VBPLX VBN VSS VSS sg13_lv_nmos w=4.5u l=0.5u ; 1 sink unit, 5 uA
 
 * input pair
-* The signal branches run at 20 times IBIAS, twice the first cut, so that the first
-* integrator settles in 80 ns at ss with the bias block's 7.6 uA there.
-XMPT TAIL IBIAS VDD VDD sg13_lv_pmos w=430u l=0.5u ng=86 ; 86 units, 215 uA (>= 200 uA at ss)
-XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=40u l=0.3u ng=8 ; gm 1.28 mS at 108 uA, gm/Id 12
+* The signal branches and boosters run at twice their first-cut current from the same
+* references, so that int1 settles within 80 ns at ss, where the bias block gives 7.6 uA.
+XMPT TAIL IBIAS VDD VDD sg13_lv_pmos w=430u l=0.5u ng=86 ; 86 units, 215 uA at 10 uA IBIAS, about 163 uA at ss
+XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=40u l=0.3u ng=8 ; twice the first cut's 640 uS, gm/Id 12
 XMIN FOLDP INN TAIL TAIL sg13_lv_pmos w=40u l=0.3u ng=8 ; bulk on TAIL for 0.35 V of tail headroom at 1.08 V
 
 * folding sinks, half fixed and half under CMFB
 * The fixed sinks are 14.8 units, not 16, because MPM1 runs above the tail density at its larger
-* drop. The width is set in simulation so that CMC sits within 2.5 mV of VBN over the corners
-* with the bias block's current.
+* drop. The ratio was set in simulation at the first-cut current, where it put CMC within
+* 2.5 mV of VBN over the corners with the bias block's current.
 XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=66.6u l=0.5u ng=14 ; 14.8 units, 79 uA
 XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=66.6u l=0.5u ng=14 ; 14.8 units, 79 uA
 XMCP FOLDP CMC VSS VSS sg13_lv_nmos w=63u l=0.5u ng=14 ; 14 units, 75 uA at CMC = VBN

@@ -165,6 +165,16 @@ Common mode read from an open CMFB loop
    is trimmed by secant steps until the .op output common mode is within
    2 mV of the transient's.
 
+Held .op at a few corners
+   After ota1 was scaled, the held .op of ota1_ac still fails at ss 1.08 V
+   0 °C and ff 1.32 V 85 °C, and the initial .op of the rig at ss 1.32 V
+   0 °C. The second .op of the Newton step on the CMFB hold fails gmin and
+   source stepping, and its transient fallback lands 7.7 mV (summing nodes)
+   and 261 mV (output common mode) away, so the deck stops without figures.
+   ota2_ac and int1_settle lose one to three conditions the same way. This
+   is not fixed yet. Starting each .op from the transient's final node
+   voltages would remove the fallback.
+
 Stalls of the whole-modulator transient
    The whole-modulator transient stops with 'timestep too small', reported at
    a node fed through 50 Ω from the bench (clk, rst or refp) or at the bias
