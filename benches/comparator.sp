@@ -11,7 +11,8 @@ rclk clksrc clk 50
 
 * Ramp the differential input from -20 mV to +20 mV over 100 cycles
 * The ramp holds for three cycles first, so the first decisions are settled lows.
-* The range covers four sigma of offset, and a wider one would cost run time.
+* The range is about 2.6 sigma of the offset seen over 8 samples, so a sample beyond it
+* prints no figure. A wider range would cost run time.
 vinp inpsrc 0 pwl(0 {vdd/2-10m} 585.9n {vdd/2-10m} 20.1164u {vdd/2+10m})
 vinn innsrc 0 pwl(0 {vdd/2+10m} 585.9n {vdd/2+10m} 20.1164u {vdd/2-10m})
 rinp inpsrc inp 1k
