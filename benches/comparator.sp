@@ -1,9 +1,9 @@
 comparator offset from a slow input ramp
 .param vdd=1.2
 
-* Feed the supply and hold reset low
+* Feed the supply and reset the latch in the first cycle
 vdd vdd 0 {vdd}
-vrst rst 0 0
+vrst rst 0 pwl(0 {vdd} 195n {vdd} 196n 0)
 
 * Drive the clock through 50 ohm, starting low
 vclk clksrc 0 pulse(0 {vdd} 10n 1n 1n 96.65n 195.3n)
@@ -24,7 +24,7 @@ cinn inn 0 2p
 xclk vdd 0 clk rst y p1 p1b p1d p1db p2 p2b dp dpb dn dnb ckc rsti clkgen
 
 * Clock the comparator from CKC
-xcmp vdd 0 inp inn ckc y yb comparator
+xcmp vdd 0 inp inn ckc rsti y yb comparator
 
 * Load the clocks with the integrator switch gates
 cg_p1 p1 0 150f

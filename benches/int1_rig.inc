@@ -29,6 +29,6 @@ Xint2 vdd 0 outp outn refp refn v2p v2n s2p s2n s2p s2n cm2 cm2 vcmo2 vcmi2 ib2l
 + p1 p1b p2 p2b p1d p1db dp dpb dn dnb vdd int2
 * unused IB1 of the second bias block, loaded as ota1 loads it
 Xload1 ib1load ib1load vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-Xcmp vdd 0 v2p v2n ckc yq yqb comparator
+Xcmp vdd 0 v2p v2n ckc rsti yq yqb comparator
 Cw_outp outp 0 6f
 Cw_outn outn 0 6f

@@ -23,6 +23,6 @@ Vhcm hcm hcmfine dc {vdd/2}
 Vhcmfine hcmfine 0 dc 0
 
 * load: comparator
-Xcmp vdd 0 outp outn ckc yq yqb comparator
+Xcmp vdd 0 outp outn ckc rsti yq yqb comparator
 Cw_outp outp 0 4f
 Cw_outn outn 0 4f

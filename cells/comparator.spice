@@ -1,6 +1,6 @@
 * StrongARM comparator with set-reset latch
 
-.subckt comparator VDD VSS INP INN CK Y YB
+.subckt comparator VDD VSS INP INN CK RST Y YB
 
 * Switch the tail
 XMtail tail CK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; strong enough that the pair sets the current
@@ -29,18 +29,13 @@ Xsetb setb outp VDD VSS sg13g2_inv_1 ; minimum load on the regenerating node
 Xclrb clrb outn VDD VSS sg13g2_inv_1 ; matched to Xsetb
 
 * Hold the decision through the reset
-* A falling outp sets the latch, so Y is high when INP is above INN.
-Xset qb setb q VDD VSS sg13g2_nor2_1 ; minimum, drives one gate and one inverter
-Xclr q clrb qb VDD VSS sg13g2_nor2_1 ; matched to Xset
+* A falling outp sets the latch, so Y is high when INP is above INN. RST clears q, so the
+* latch has one state while the modulator is reset and never starts from its balance point.
+Xset qb setb q VSS VDD VSS sg13g2_nor3_1 ; minimum, drives one gate and one inverter
+Xclr q clrb qb RST VDD VSS sg13g2_nor3_1 ; matched to Xset, third input clears
 
 * Buffer the outputs
 Xy Y qb VDD VSS sg13g2_inv_1 ; drives the clkgen input and wire
 Xyb YB q VDD VSS sg13g2_inv_1 ; equal load on both latch nodes
-
-* Start the latch with Y low
-* Both latches are bistable in the operating point, where a nodeset was lost to
-* source stepping. The clamp holds only for the operating point, and outn low
-* agrees with Y low whether CK starts high or low.
-.ic v(q)=0 v(outn)=0
 
 .ends

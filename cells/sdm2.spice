@@ -16,7 +16,7 @@ Xint2 VDD VSS V1P V1N VREFP VREFN V2P V2N SUM2P SUM2N SUM2P SUM2N CM2 CM2 VCMO V
 + P1 P1B P2 P2B P1D P1DB DP DPB DN DNB RSTI int2
 
 * quantizer
-Xcmp VDD VSS V2P V2N CKC Y YB comparator
+Xcmp VDD VSS V2P V2N CKC RSTI Y YB comparator
 
 * clock line loads, 20 fF each
 Cw_clk CLK VSS 20f

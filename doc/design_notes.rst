@@ -102,8 +102,12 @@ Hysteresis from the latch
 Metastable start
    The operating point put the set-reset latch at mid-rail. A .nodeset in
    the cell was lost when a mismatch run fell back to source stepping, and Y
-   came up 1. The cell now sets an initial condition on the latch, which
-   holds whether the clock starts high or low.
+   came up 1. An initial condition on the latch then held it, but it was a
+   simulation aid inside the product and took part in the transient stalls
+   (a run that stopped at 2.44 µs went through without it). The latch now
+   gets its state from the circuit: RST drives a third input of the clearing
+   NOR, so the latch has a single state while the modulator is reset, and
+   the cell carries no initial condition.
 
 Start check of the offset bench
    At ss the offset bench first printed nothing, because Y read -0.9 µV at
