@@ -90,6 +90,41 @@ Gap spread and run time of delay cells
    capacitor, squared by an inverter, which gives 1.84 ns at ff and 3.53 ns
    at ss.
 
+Sharp phase edges
+   The phase drivers were kit inv_2 cells, which switched the switch gates
+   in about 0.3 ns. The whole-modulator transient stopped with 'timestep too
+   small' about once per 100 clock cycles, always within 3 ns of a CLK edge,
+   as a phase rose (see "Stalls of the whole-modulator transient"). Each of
+   the ten phase lines now has its own inverter with 1 µm channels, fed from
+   a minimum gate and sized for about 1.5 ns edges at ff. The clkgen bench
+   reads 1.04 to 1.91 ns (10 to 90%) over the 12 conditions. The fastest
+   edges are at 0 °C, not at 85 °C, because the long-channel drivers are
+   faster when cold, so the first sizing (0.89 ns at ff, 1.32 V, 0 °C) was
+   made 15% narrower.
+
+Overlap at the switch thresholds
+   With slow edges the mid-swing gap no longer tells whether two phases
+   conduct together. Phase 2 now starts only after P1D and P1DB are sensed
+   off, and phase 1 only after P2, DP, DN and their complements are. P2 is
+   held on by a NOR3 until DP and DN are low, because with P2 fed through
+   plain inverters the selects fell only 0.004 ns before P2 at ff. The
+   select delay starts from an internal node (a2), since starting it from
+   P2 while P2 waits for the selects formed a latch. The smallest time
+   between one line leaving conduction and another entering it (0.25 V from
+   the rail) is 1.08 to 3.48 ns over the 12 conditions.
+
+Gap over 5 ns
+   With the slower drivers the gap reached 5.23 ns at ss, 1.08 V, 85 °C. The
+   two gap capacitors were cut from 90 to 71 fF, which gives 1.87 to
+   4.84 ns.
+
+Operating point of the clock logic
+   The clkgen bench's operating point failed at ss for some driver sizes
+   (gmin and source stepping both failed). The clock logic's operating point
+   always needs source stepping, whose outcome moves with small size
+   changes. The bench shunts every node with 1 TΩ, as the whole-modulator
+   decks do.
+
 comparator
 ----------
 
