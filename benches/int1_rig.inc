@@ -1,7 +1,8 @@
 * int1 rig: first integrator with its loop-break pins open, second integrator as load
 .include benches/stimulus.inc
 
-Xint1 vdd 0 inp inn refp refn outp outn sump sumn otainp otainn cms cmc vcmo vcmi ib1
+Xint1 vdd 0 inp inn refp refn outp outn sump sumn otainp otainn cms cmc
++ boostnp gatenp boostnn gatenn boostpp gatepp boostpn gatepn vcmo vcmi ib1
 + p1 p1b p2 p2b p1d p1db dp dpb dn dnb rsti int1
 
 * loop breaks: differential injection at the ota1 inputs, common mode at the CMFB pins
@@ -11,6 +12,17 @@ Vinjc cmc cms dc 0 ac 0
 Iinjp 0 sump dc 0 ac 0
 Iinjn 0 sumn dc 0 ac 0 180
 Iinjc 0 cms dc 0 ac 0
+
+* booster loop breaks, one per cascode gate
+.csparam pboosters=1
+Vinjnp gatenp boostnp dc 0 ac 0
+Vinjnn gatenn boostnn dc 0 ac 0
+Vinjpp gatepp boostpp dc 0 ac 0
+Vinjpn gatepn boostpn dc 0 ac 0
+Iinjnp 0 boostnp dc 0 ac 0
+Iinjnn 0 boostnn dc 0 ac 0
+Iinjpp 0 boostpp dc 0 ac 0
+Iinjpn 0 boostpn dc 0 ac 0
 
 * floating nodes held through noiseless resistors, 1 Tohm in the transient
 Rhsp sump hsp 1T noisy=0
@@ -25,7 +37,8 @@ Vhcmfine hcmfine 0 dc 0
 * In reset int2 pumps charge into its VCMI every cycle, so it has a bias block of its
 * own, and the VCMI and VCMO of int1 stay where the modulator has them.
 Xbias2 vdd 0 ib1load ib2load vcmo2 vcmi2 bias
-Xint2 vdd 0 outp outn refp refn v2p v2n s2p s2n s2p s2n cm2 cm2 vcmo2 vcmi2 ib2load
+Xint2 vdd 0 outp outn refp refn v2p v2n s2p s2n s2p s2n cm2 cm2
++ b2p b2p b2n b2n vcmo2 vcmi2 ib2load
 + p1 p1b p2 p2b p1d p1db dp dpb dn dnb vdd int2
 * unused IB1 of the second bias block, loaded as ota1 loads it
 Xload1 ib1load ib1load vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4

@@ -2,7 +2,8 @@
 * The bench input stands in for v1.
 .include benches/stimulus.inc
 
-Xint2 vdd 0 inp inn refp refn outp outn sump sumn otainp otainn cms cmc vcmo vcmi ib2
+Xint2 vdd 0 inp inn refp refn outp outn sump sumn otainp otainn cms cmc
++ boostnp gatenp boostnn gatenn vcmo vcmi ib2
 + p1 p1b p2 p2b p1d p1db dp dpb dn dnb rsti int2
 
 * loop breaks: differential injection at the ota2 inputs, common mode at the CMFB pins
@@ -12,6 +13,13 @@ Vinjc cmc cms dc 0 ac 0
 Iinjp 0 sump dc 0 ac 0
 Iinjn 0 sumn dc 0 ac 0 180
 Iinjc 0 cms dc 0 ac 0
+
+* booster loop breaks, one per cascode gate
+.csparam pboosters=0
+Vinjnp gatenp boostnp dc 0 ac 0
+Vinjnn gatenn boostnn dc 0 ac 0
+Iinjnp 0 boostnp dc 0 ac 0
+Iinjnn 0 boostnn dc 0 ac 0
 
 * floating nodes held through noiseless resistors, 1 Tohm in the transient
 Rhsp sump hsp 1T noisy=0

@@ -17,4 +17,5 @@ Vforce force 0 dc 0
 
 .include benches/hold.inc
 .include benches/loop_margins.inc
+.include benches/booster_margins.inc
 .end

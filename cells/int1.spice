@@ -1,6 +1,7 @@
 * First integrator
 
-.subckt int1 VDD VSS VINP VINN VREFP VREFN OUTP OUTN SUMP SUMN OTAINP OTAINN CMS CMC VCMO VCMI IBIAS
+.subckt int1 VDD VSS VINP VINN VREFP VREFN OUTP OUTN SUMP SUMN OTAINP OTAINN CMS CMC
++ BOOSTNP GATENP BOOSTNN GATENN BOOSTPP GATEPP BOOSTPN GATEPN VCMO VCMI IBIAS
 + P1 P1B P2 P2B P1D P1DB DP DPB DN DNB RSTI
 
 * Input and DAC gates pass 0.2 to 0.9 V. Sweep at ss, 1.08 V, 0 C: a TG of Wn 1u / Wp 2u at L 0.3u
@@ -70,7 +71,8 @@ XCI1N8 SUMP OUTN cap_cmim w=12.86u l=12.86u
 XMRN SUMP RSTI OUTN VSS sg13_lv_nmos w=2u l=0.13u
 
 * amplifier
-XOTA VDD VSS OTAINP OTAINN OUTP OUTN CMS CMC VCMO IBIAS P1 P1B P2 P2B ota1
+XOTA VDD VSS OTAINP OTAINN OUTP OUTN CMS CMC BOOSTNP GATENP BOOSTNN GATENN BOOSTPP GATEPP
++ BOOSTPN GATEPN VCMO IBIAS P1 P1B P2 P2B ota1
 
 * estimated wire loads (0.15 fF/um)
 CWAP AP VSS 6f

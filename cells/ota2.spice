@@ -1,6 +1,7 @@
 * Second-integrator OTA
 
-.subckt ota2 VDD VSS INP INN OUTP OUTN CMS CMC VCMO IBIAS P1 P1B P2 P2B
+.subckt ota2 VDD VSS INP INN OUTP OUTN CMS CMC BOOSTNP GATENP BOOSTNN GATENN VCMO IBIAS
++ P1 P1B P2 P2B
 
 * PMOS reference (IBIAS sinks 10 uA; PMOS unit is 5u/0.5u at 2.5 uA, 0.25 uA/sq)
 XMPB IBIAS IBIAS VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 ; 4 units, weak inversion as in ota1
@@ -26,39 +27,39 @@ XMNXC VBPL VBNY VBPLX VSS sg13_lv_nmos w=1u l=0.5u ; holds MNX at VREF
 XMNX VBPLX VBN VSS VSS sg13_lv_nmos w=4.5u l=1u ; 1 sink unit
 
 * input pair
-XMPT TAIL IBIAS VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12 ; 12 units, 30 uA
-XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=3u l=0.3u ; gm about 130 uS, low so that phase 1 stays stable
+XMPT TAIL IBIAS VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8 ; 8 units, 20 uA, low so that the sinks can exceed it
+XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=3u l=0.3u ; gm low so that phase 1 stays stable
 XMIN FOLDP INN TAIL TAIL sg13_lv_pmos w=3u l=0.3u ; bulk on TAIL as in ota1
 
 * folding sinks, half fixed and half under CMFB
-* The fixed sinks are 3.5 units, not 4, because the tail runs at a smaller drop than MPM1.
-* The width is set in simulation so that CMC sits within 3.5 mV of VBN over the corners.
-XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=15.75u l=1u ng=4 ; 3.5 units, 8.75 uA
-XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=15.75u l=1u ng=4 ; 3.5 units, 8.75 uA
-XMCP FOLDP CMC VSS VSS sg13_lv_nmos w=18u l=1u ng=4 ; 4 units, 10 uA at CMC = VBN
-XMCN FOLDN CMC VSS VSS sg13_lv_nmos w=18u l=1u ng=4 ; 4 units, 10 uA at CMC = VBN
+* Each side sinks about 1.2 times the tail, so neither NMOS cascode cuts off while the pair slews.
+* The fixed width is set in simulation so that CMC sits within 1.5 mV of VBN over the corners.
+XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=18u l=1u ng=4 ; 4 units
+XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=18u l=1u ng=4 ; 4 units
+XMCP FOLDP CMC VSS VSS sg13_lv_nmos w=20.25u l=1u ng=4 ; 4.5 units
+XMCN FOLDN CMC VSS VSS sg13_lv_nmos w=20.25u l=1u ng=4 ; 4.5 units
 
 * NMOS cascodes
-XMNCP OUTP VBNCP FOLDP VSS sg13_lv_nmos w=4.4u l=0.5u ; 5 uA at ota1 cascode density
-XMNCN OUTN VBNCN FOLDN VSS sg13_lv_nmos w=4.4u l=0.5u ; 5 uA at ota1 cascode density
+XMNCP OUTP GATENP FOLDP VSS sg13_lv_nmos w=12.3u l=0.5u ng=3 ; 14 uA at ota1 cascode density
+XMNCN OUTN GATENN FOLDN VSS sg13_lv_nmos w=12.3u l=0.5u ng=3 ; 14 uA at ota1 cascode density
 
 * cascode boosters
 XMBTP BTP IBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ; 1 unit, 2.5 uA
 XMB1P BDP VREF BTP VDD sg13_lv_pmos w=4u l=0.5u ; ota1 booster density, bulk on VDD
-XMB2P VBNCP FOLDP BTP VDD sg13_lv_pmos w=4u l=0.5u ; ota1 booster density, bulk on VDD
+XMB2P BOOSTNP FOLDP BTP VDD sg13_lv_pmos w=4u l=0.5u ; ota1 booster density, bulk on VDD
 XMB3P BDP BDP VSS VSS sg13_lv_nmos w=0.7u l=1u ; mirror load
-XMB4P VBNCP BDP VSS VSS sg13_lv_nmos w=0.7u l=1u ; mirror load
+XMB4P BOOSTNP BDP VSS VSS sg13_lv_nmos w=0.7u l=1u ; mirror load
 XMBTN BTN IBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ; 1 unit, 2.5 uA
 XMB1N BDN VREF BTN VDD sg13_lv_pmos w=4u l=0.5u ; as XMB1P
-XMB2N VBNCN FOLDN BTN VDD sg13_lv_pmos w=4u l=0.5u ; as XMB2P
+XMB2N BOOSTNN FOLDN BTN VDD sg13_lv_pmos w=4u l=0.5u ; as XMB2P
 XMB3N BDN BDN VSS VSS sg13_lv_nmos w=0.7u l=1u ; as XMB3P
-XMB4N VBNCN BDN VSS VSS sg13_lv_nmos w=0.7u l=1u ; as XMB4P
+XMB4N BOOSTNN BDN VSS VSS sg13_lv_nmos w=0.7u l=1u ; as XMB4P
 
 * PMOS cascodes and loads
-XMPCP OUTP VBPC TOPP VDD sg13_lv_pmos w=10u l=0.5u ng=2 ; 5 uA at ota1 cascode density
-XMPCN OUTN VBPC TOPN VDD sg13_lv_pmos w=10u l=0.5u ng=2 ; 5 uA at ota1 cascode density
-XMLP TOPP VBPL VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 ; 2 units, 5 uA
-XMLN TOPN VBPL VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 ; 2 units, 5 uA
+XMPCP OUTP VBPC TOPP VDD sg13_lv_pmos w=25u l=0.5u ng=5 ; 14 uA at ota1 cascode density
+XMPCN OUTN VBPC TOPN VDD sg13_lv_pmos w=25u l=0.5u ng=5 ; 14 uA at ota1 cascode density
+XMLP TOPP VBPL VDD VDD sg13_lv_pmos w=25u l=0.5u ng=5 ; 5 units, 14 uA
+XMLN TOPN VBPL VDD VDD sg13_lv_pmos w=25u l=0.5u ng=5 ; 5 units, 14 uA
 
 * output load
 * In phase 1 and in reset the feedback factor is near 1 and the outputs carry only the comparator,

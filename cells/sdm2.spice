@@ -8,11 +8,13 @@ Xbias VDD VSS IB1 IB2 VCMO VCMI bias
 Xclk VDD VSS CLK RST Y P1 P1B P1D P1DB P2 P2B DP DPB DN DNB CKC RSTI clkgen
 
 * first integrator, loop-break pins joined here
-Xint1 VDD VSS VINP VINN VREFP VREFN V1P V1N SUM1P SUM1N SUM1P SUM1N CM1 CM1 VCMO VCMI IB1
+Xint1 VDD VSS VINP VINN VREFP VREFN V1P V1N SUM1P SUM1N SUM1P SUM1N CM1 CM1
++ BN1P BN1P BN1N BN1N BP1P BP1P BP1N BP1N VCMO VCMI IB1
 + P1 P1B P2 P2B P1D P1DB DP DPB DN DNB RSTI int1
 
 * second integrator
-Xint2 VDD VSS V1P V1N VREFP VREFN V2P V2N SUM2P SUM2N SUM2P SUM2N CM2 CM2 VCMO VCMI IB2
+Xint2 VDD VSS V1P V1N VREFP VREFN V2P V2N SUM2P SUM2N SUM2P SUM2N CM2 CM2
++ BN2P BN2P BN2N BN2N VCMO VCMI IB2
 + P1 P1B P2 P2B P1D P1DB DP DPB DN DNB RSTI int2
 
 * quantizer
