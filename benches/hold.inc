@@ -2,80 +2,157 @@
 * The clocked transient settles the summing and CMFB nodes, which only capacitors,
 * gates and open switches touch in phase 2. Their holds are 1 Tohm in the transient.
 * For .op, .ac and .noise the holds are lowered to 300 kohm: gate leakage (tens of
-* pA, up to 0.5 nA at ff and 85 C) would move a node held through 1 Tohm by volts,
-* and the .op of the rig only converges through its transient fallback, which a weak
-* hold does not survive. 300 kohm adds under 0.2 deg of phase at the differential
-* crossover and about 1 deg at the common-mode one, and shunts the summing nodes
-* below about 200 kHz, so the in-band flicker noise is taken from the OTA's
-* input-referred noise instead.
+* pA, up to 0.5 nA at ff and 85 C) would move a node held through 1 Tohm by volts.
+* 300 kohm adds under 0.2 deg of phase at the differential crossover and about 1 deg
+* at the common-mode one, and shunts the summing nodes below about 200 kHz, so the
+* in-band flicker noise is taken from the OTA's input-referred noise instead.
+* The held .op does not converge from the simulator's own start at every corner, so
+* it starts from the transient's last node voltages. ngspice takes a .nodeset only
+* when it reads a deck, so the deck is read a second time with the node voltages
+* written as .nodeset lines, and the second reading skips the transient. The deck
+* must be the last argument of ngspice.
 * The CMFB loop has no DC path, so its held node sets the output common mode with
-* the open-loop common-mode gain (thousands). The hold is trimmed by one Newton step
-* on a fine source toward the transient's output common mode, and the deck stops
+* the open-loop common-mode gain (thousands). The hold is trimmed by up to four Newton
+* steps on a fine source toward the transient's output common mode, and the deck stops
 * without figures if the held summing nodes are more than 2 mV, or the output
 * common mode more than 20 mV, from their settled values.
 
+* breakpoints every 0.1 ns through the 4 ns after each clock edge
+* Without them a long step can land across a switch edge after the clock edge, and the
+* transient stops with 'timestep too small' at clk (seen at ff, 1.32 V and 85 C).
+Vbreak brk 0 pwl(0 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0 1n 0
++ 1.1n 0 1.2n 0 1.3n 0 1.4n 0 1.5n 0 1.6n 0 1.7n 0 1.8n 0 1.9n 0 2n 0 2.1n 0 2.2n 0 2.3n
++ 0 2.4n 0 2.5n 0 2.6n 0 2.7n 0 2.8n 0 2.9n 0 3n 0 3.1n 0 3.2n 0 3.3n 0 3.4n 0 3.5n 0
++ 3.6n 0 3.7n 0 3.8n 0 3.9n 0 4n 0 {tclk/2} 0 {tclk/2+0.1n} 0 {tclk/2+0.2n} 0
++ {tclk/2+0.3n} 0 {tclk/2+0.4n} 0 {tclk/2+0.5n} 0 {tclk/2+0.6n} 0 {tclk/2+0.7n} 0
++ {tclk/2+0.8n} 0 {tclk/2+0.9n} 0 {tclk/2+1n} 0 {tclk/2+1.1n} 0 {tclk/2+1.2n} 0
++ {tclk/2+1.3n} 0 {tclk/2+1.4n} 0 {tclk/2+1.5n} 0 {tclk/2+1.6n} 0 {tclk/2+1.7n} 0
++ {tclk/2+1.8n} 0 {tclk/2+1.9n} 0 {tclk/2+2n} 0 {tclk/2+2.1n} 0 {tclk/2+2.2n} 0
++ {tclk/2+2.3n} 0 {tclk/2+2.4n} 0 {tclk/2+2.5n} 0 {tclk/2+2.6n} 0 {tclk/2+2.7n} 0
++ {tclk/2+2.8n} 0 {tclk/2+2.9n} 0 {tclk/2+3n} 0 {tclk/2+3.1n} 0 {tclk/2+3.2n} 0
++ {tclk/2+3.3n} 0 {tclk/2+3.4n} 0 {tclk/2+3.5n} 0 {tclk/2+3.6n} 0 {tclk/2+3.7n} 0
++ {tclk/2+3.8n} 0 {tclk/2+3.9n} 0 {tclk/2+4n} 0 {tclk} 0) r=0
+Rbreak brk 0 1meg
+
+* The transient is a card and is started with run, because resume keeps the options of
+* an interactive tran command and would not take the second reltol.
+.tran 0.5n {(nclk + 2)*tclk} 0 2n
+
 .control
 save v(sump) v(sumn) v(cms) v(outp) v(outn) v(vcmo) v(otainp) v(otainn) v(cmc) i(vinjp) i(vinjn) i(vinjc)
-let tend = (nclk + 2)*tclk
-tran 0.5n $&tend 0 2n
-let tlast = time[length(time) - 1]
-if tlast < tend - 1e-9
-  echo "transient stopped early, no figures"
-  quit
-end
+if $?heldstart
+  echo "second reading: the held .op starts from the transient's last node voltages"
+else
+  * initial operating point at reltol 1e-3, the transient at the deck's own reltol
+  * At ss, 1.32 V and 0 C the initial .op fails gmin and source stepping at reltol 1e-4.
+  set deckreltol = 1e-3
+  if $?reltol
+    set deckreltol = $reltol
+  end
+  option reltol=1e-3
+  stop when time > 1e-12
+  run
+  option reltol=$deckreltol
+  delete all
+  resume
+  let tend = (nclk + 2)*tclk
+  let tlast = time[length(time) - 1]
+  if tlast < tend - 1e-9
+    echo "transient stopped early, no figures"
+    quit
+  end
 
-* settled values at the end of the held phase 2
-let tread = tend - 2e-9
-let vsp = -9
-let vsn = -9
-let vcm = -9
-let vop = -9
-let von = -9
-let vco = -9
-meas tran vsp find v(sump) at=$&tread
-meas tran vsn find v(sumn) at=$&tread
-meas tran vcm find v(cms) at=$&tread
-meas tran vop find v(outp) at=$&tread
-meas tran von find v(outn) at=$&tread
-meas tran vco find v(vcmo) at=$&tread
-if vsp < -1 | vsn < -1 | vcm < -1 | vop < -1 | von < -1 | vco < -1
-  echo "settled node measure failed"
+  * settled values at the end of the held phase 2
+  let tread = tend - 2e-9
+  let vsp = -9
+  let vsn = -9
+  let vcm = -9
+  let vop = -9
+  let von = -9
+  let vco = -9
+  meas tran vsp find v(sump) at=$&tread
+  meas tran vsn find v(sumn) at=$&tread
+  meas tran vcm find v(cms) at=$&tread
+  meas tran vop find v(outp) at=$&tread
+  meas tran von find v(outn) at=$&tread
+  meas tran vco find v(vcmo) at=$&tread
+  if vsp < -1 | vsn < -1 | vcm < -1 | vop < -1 | von < -1 | vco < -1
+    echo "settled node measure failed"
+    quit
+  end
+  let cmerr = 1e3*((vop + von)/2 - vco)
+  echo "output common mode is $&cmerr mV from VCMO at the end of the transient"
+  if abs(cmerr) > 20
+    echo "output common mode more than 20 mV from VCMO, no figures"
+    quit
+  end
+  let outcm = (vop + von)/2
+  set targetsp = "$&vsp"
+  set targetsn = "$&vsn"
+  set targetcm = "$&outcm"
+  set holdcm = "$&vcm"
+
+  * node voltages at the end of the transient
+  wrnodev held.ic
+
+  * find this deck, the last argument of this ngspice process
+  fopen handle /proc/self/stat
+  fread stat $handle
+  fclose $handle
+  strstr gap "$stat" " "
+  strslice pid "$stat" 0 $gap
+  shell 'xargs -0 -n 1 -a /proc/$pid/cmdline | tail -n 1 > held.name'
+  fopen handle held.name
+  fread deck $handle length
+  fclose $handle
+  if $length <= 0
+    echo "deck name not found, no figures"
+    quit
+  end
+
+  * read the deck again with the node voltages as .nodeset lines
+  shell 'echo "* $deck held in phase 2" > held.cir'
+  shell 'sed -e "s/^[.]ic /.nodeset /" held.ic >> held.cir'
+  shell 'tail -n +2 $deck >> held.cir'
+  set heldstart
+  source held.cir
   quit
 end
-let cmerr = 1e3*((vop + von)/2 - vco)
-echo "output common mode is $&cmerr mV from VCMO at the end of the transient"
-if abs(cmerr) > 20
-  echo "output common mode more than 20 mV from VCMO, no figures"
-  quit
-end
-let outcm = (vop + von)/2
-set targetsp = "$&vsp"
-set targetsn = "$&vsn"
-set targetcm = "$&outcm"
 
 * hold at the settled values
-alter vhsp dc = $&vsp
-alter vhsn dc = $&vsn
-alter vhcm dc = $&vcm
+alter vhsp dc = $targetsp
+alter vhsn dc = $targetsn
+alter vhcm dc = $holdcm
 alter vhcmfine dc = 0
 alter rhsp = 300k
 alter rhsn = 300k
 alter rhcm = 300k
 
-* one Newton step on the CMFB hold, its slope from a 1 Hz analysis
+* Newton steps on the CMFB hold, each slope from a 1 Hz analysis
 * The fallback transient of .op runs 100 us so that it reaches the held DC point.
 optran 1 1 1 100n 100u 0
 op
-let miss0 = (v(outp) + v(outn))/2 - ($targetcm)
-set miss0 = "$&miss0"
-alter @vhcmfine[acmag] = 1
-ac lin 1 1 1
-let slope = real((v(outp) + v(outn))/2)
-let fine = -($miss0)/slope
-set fine = "$&fine"
-alter @vhcmfine[acmag] = 0
-alter vhcmfine dc = $fine
-op
+let miss = (v(outp) + v(outn))/2 - ($targetcm)
+set miss = "$&miss"
+set fine = 0
+repeat 4
+  let missmv = 1e3*abs($miss)
+  if missmv < 1
+    break
+  end
+  alter @vhcmfine[acmag] = 1
+  ac lin 1 1 1
+  let slope = real((v(outp) + v(outn))/2)
+  let fine = $fine - ($miss)/slope
+  set fine = "$&fine"
+  alter @vhcmfine[acmag] = 0
+  alter vhcmfine dc = $fine
+  op
+  let miss = (v(outp) + v(outn))/2 - ($targetcm)
+  set miss = "$&miss"
+  let missmv = 1e3*$miss
+  echo "CMFB hold trimmed by $fine V, output common mode $&missmv mV from the settled one"
+end
 let misscm = 1e3*((v(outp) + v(outn))/2 - ($targetcm))
 let opcm = 1e3*((v(outp) + v(outn))/2 - v(vcmo))
 let misssp = 1e3*abs(v(sump) - ($targetsp))
