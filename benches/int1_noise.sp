@@ -1,7 +1,7 @@
 first integrator in-band noise, estimate from .noise plus kT/C
 .param vdd=1.2
 .param tclk=195.3125n
-.param nclk=40
+.param nclk=32
 .param vin=-0.5
 .csparam vdd={vdd}
 .csparam tclk={tclk}

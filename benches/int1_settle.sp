@@ -2,7 +2,7 @@ first integrator settling after a full DAC step
 .param vdd=1.2
 .param tclk=195.3125n
 * reset while the CMFB settles, release in phase 1 of cycle nrst, which samples +FS
-.param nrst=36
+.param nrst=24
 .param nclk={nrst+1}
 .param vin=0.5
 * the measured phase 2 is held for 650 ns so that the band is centred on the final value
@@ -22,10 +22,10 @@ Vforce force 0 pwl(0 0 {(nrst+0.5)*tclk+tlong} 0 {(nrst+0.5)*tclk+tlong+1n} {vdd
 
 * The transient is a card and is started with run, because resume keeps the options of
 * an interactive tran command and would not take the tighter reltol.
-.tran 0.1n {tend} 0 0.5n
+.tran 0.1n {tend} 0 2n
 
 .control
-save v(p2) v(outp) v(outn)
+save v(p2) v(outp) v(outn) v(gatenp) v(gatenn) v(gatepp) v(gatepn)
 
 * lead-in at reltol 1e-3
 option reltol=1e-3
@@ -48,6 +48,6 @@ if tlast < tend - 1e-9
 end
 set wr_singlescale
 set wr_vecnames
-wrdata int1_settle.txt v(p2) v(outp) v(outn)
+wrdata int1_settle.txt v(p2) v(outp) v(outn) v(gatenp) v(gatenn) v(gatepp) v(gatepn)
 .endc
 .end

@@ -31,14 +31,16 @@ Xdut vdd 0 inp inn refp refn clk rst y sdm2
 Cy y 0 10f
 
 * Loosen the step control for about 300 cycles
-* reltol 2e-3 and trtol 20 halve the run time against reltol 1e-3 and the default
-* trtol, and leave the cycle-by-cycle error of v1 against an ideal integrator fed
-* with the same bits where it was (about 4 mV rms at tt).
+* trtol 20 cuts the run time by a quarter against the default and leaves the
+* cycle-by-cycle error of v1 against an ideal integrator fed with the same bits
+* where it was (about 4 mV rms at tt). reltol 2e-3 would save a quarter more, but
+* then a long step lands across a sharp edge inside the clock generator and the
+* transient stops with 'timestep too small' within about 200 cycles.
 .options klu rshunt=1e12 trtol=20
 
 .control
 save v(clk) v(y) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) i(vdd)
-option reltol=2e-3
+option reltol=1e-3
 let tstop = ncycles*tclk + 2e-9
 tran 0.5n $&tstop 0 2n
 let tlast = time[length(time) - 1]

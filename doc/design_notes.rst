@@ -74,6 +74,49 @@ Settling at ss with the bias block's current
    keeps every current density and bias voltage and doubles gm and slew
    rate, for about 0.26 mW more at tt.
 
+Folding sinks below the tail
+   Each folding sink carried less than the tail (ota1 about 154 µA against
+   215 µA, ota2 18.75 µA against 30 µA), so in every slew the NMOS cascode
+   cut off, the folding node flew to about 0.9 V, the input device left
+   saturation and the boosters railed (ota1's NMOS booster output sat at
+   ground for 9.8 ns at tt and 13.8 ns at ss). Raising the sinks at the same
+   tail would have cost about 0.2 mW. The tail is now smaller (ota1 64 units,
+   166 µA at tt; ota2 8 units, 20 µA) and each sink carries 1.19 to 1.20
+   times the tail at every corner, for about 95 µA more supply current in
+   all. The input pair of ota1 is three times wider (120 µm at L 0.3 µm), so
+   its gm stays at 1.58 mS. Settling at ss 1.08 V 0 °C went from 54.8 to
+   about 53 ns, the booster outputs no longer rail, and the folding node
+   peaks at 0.44 to 0.54 V for about 4 ns. A short cascode cutoff remains,
+   because the output common mode dips about 100 mV at the start of the slew
+   and takes the CMFB half of the sinks with it. The wider input pair also
+   lowered the in-band noise at tt 1.32 V 85 °C from 44.0 to 35.4 µVrms.
+
+Gain at the edge of the swing after the sink change
+   With 2.3 times the current in each cascode branch, the gain at ±0.36 V
+   per side at 1.08 V fell by 3 to 4 dB (a scratch deck of ota1 alone with
+   ideal feedback: 31.0 dB at tt 85 °C, 34.3 dB at ss 85 °C, 28.2 dB at ff
+   85 °C). The same deck gave 34.8 dB at tt 85 °C before the change, so the
+   40.4 dB noted under "Gain at the edge of the swing" does not reproduce
+   there either. The model takes gain against swing, so this reaches the
+   SNDR row there. It is not fixed yet.
+
+PMOS cascodes too slow for their boosters
+   The first sink change scaled the PMOS cascodes to 250 µm at L 0.5 µm with
+   6 µA boosters. The PMOS booster loop then crossed at 16 MHz against a
+   110 MHz main loop, which left a slow tail: int1 took 193 ns to settle at
+   ss 1.08 V 0 °C. The cascodes are 150 µm at L 0.3 µm and the boosters run
+   at twice the current, which puts the crossing at 63 to 78 MHz.
+
+Booster loops
+   The gain-boosting amplifiers are feedback amplifiers, so each has a
+   loop-break pin pair (its output and the cascode gate it drives) and is
+   measured like the main loops, by voltage and current injection at the
+   held operating point. Below about 10 kHz the held outputs are
+   high-impedance nodes, where the cascode gate moves the output instead of
+   the folding node, so the loop gain is read at 100 kHz, on its plateau.
+   int1_settle also times each cascode gate back into a 5 mV band after the
+   phase-2 slew.
+
 ota2 margin in phase 1 and reset
    With only the comparator as load, ota2 had about 20° of phase margin in
    phase 1 and in reset. Each output now carries 200 fF and the input pair
@@ -205,38 +248,67 @@ Common mode read from an open CMFB loop
    2 mV of the transient's.
 
 Held .op at a few corners
-   After ota1 was scaled, the held .op of ota1_ac still fails at ss 1.08 V
-   0 °C and ff 1.32 V 85 °C, and the initial .op of the rig at ss 1.32 V
-   0 °C. The second .op of the Newton step on the CMFB hold fails gmin and
-   source stepping, and its transient fallback lands 7.7 mV (summing nodes)
-   and 261 mV (output common mode) away, so the deck stops without figures.
-   ota2_ac and int1_settle lose one to three conditions the same way. This
-   is not fixed yet. Starting each .op from the transient's final node
-   voltages would remove the fallback.
+   After ota1 was scaled, the held .op of ota1_ac failed at ss 1.08 V 0 °C
+   and ff 1.32 V 85 °C, and the initial .op of every rig at ss 1.32 V 0 °C.
+   The .op after the transient failed gmin and source stepping, and its
+   transient fallback landed 7.7 mV (summing nodes) and 261 mV (output common
+   mode) away, so the deck stopped without figures. ngspice takes a .nodeset
+   only when it reads a deck, and neither reset nor alterparam re-reads an
+   include file, so the deck now writes the transient's last node voltages
+   as .nodeset lines in front of a copy of itself and reads that copy with
+   source. The second reading skips the transient and starts the held .op
+   from those voltages, which converges directly or with dynamic gmin. The
+   deck finds its own file from the ngspice command line, so it must be the
+   last argument. The initial .op of each rig runs at reltol 1e-3 and the
+   transient then resumes at the deck's own reltol, which cures ss 1.32 V
+   0 °C. The option only reaches the resumed run when the transient is a
+   .tran card started with run. A single Newton step on the CMFB hold left
+   37 mV at ff 1.32 V 85 °C, so up to four steps are taken.
 
 Stalls of the whole-modulator transient
-   The whole-modulator transient stops with 'timestep too small', reported at
-   a node fed through 50 Ω from the bench (clk, rst or refp) or at the bias
-   start-up node, somewhere between 2 and 57 µs of the 57.8 µs run. These
-   settings were tried on the mod_sine and mod_dc decks at tt with the first
-   ota1 (schematic, one 296-cycle run each): gear with KLU, reltol 1e-3 and
-   a 1 TΩ shunt on every node (mod_dc finished twice, mod_sine stopped at
-   52.6 µs twice); the same without KLU (stopped at 5.1 and 54.2 µs); trap
-   with KLU (28.5 and 54.9 µs); itl4=50 (52.6 µs), with abstol 1e-10 too
-   (8.3 and 55.8 µs); maxord=1 (1.9 µs); gmin 1e-10 (26.0 µs); looser
-   abstol, vntol and chgtol (22.5 µs); 1 pF on the clk and rst pins
-   (44.6 µs); trtol=2 (5.9 µs); the sine started after reset (38.0 µs). The
-   decks keep gear, KLU, reltol 1e-3 and the shunt, and stop without figures
-   when the transient ends early. With ota1 at twice the current, every
-   whole-modulator run of the CI sign-off stopped after 2.4 to 13.7 µs
-   (mod_dc at tt, ss, ff and four mismatch samples, mod_sine at tt). The
-   cause is not found yet. A 30-cycle repeat of the tt mod_dc run, which
-   stops at 2.44 µs, ran through without the comparator's initial condition
-   on its latch, and also with a 0.5 ns step limit; replacing the bias
-   start-up's 100 µm pull-up did not help (5.28 µs). Without the initial
-   condition the full tt mod_dc run went through all 296 cycles, but full
-   mod_sine runs with either change stopped as well (17.9 and 14.5 µs), so
-   neither is the whole cause.
+   The first whole-modulator transient stopped with 'timestep too small'
+   about once per 100 clock cycles, always 0.3 to 3 ns after a CLK edge, as
+   a phase rose or fell. Scratch runs that swapped parts traced it to the
+   phase edges: the inv_2 drivers switched the switch gates in about 0.3 ns
+   between the simulator's breakpoints, so a step of up to 0.6 ns landed
+   across a switch turning on between charged capacitors, Newton failed,
+   and step cutting never recovered. Ideal phases with 1.1 ns edges ran
+   through, as did the first design with a bench source that put a
+   breakpoint every 0.1 ns after each CLK edge. reltol 1e-4, KLU off,
+   rshunt, cshunt, vntol, abstol and itl4 did not help. The phase drivers
+   are now long-channel inverters (see the clock generator notes).
+
+   The stall census (``make census``) runs mod_dc at tt for 64 cycles from
+   eight DC inputs, 0.1250 V to 0.1257 V in steps of 0.1 mV, and counts the
+   runs that reach their end. Its counts:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Design and step control
+        - Runs through
+        - Stops
+      * - First cut, reltol 1e-3
+        - 5 of 8
+        - in cycles 12, 20 and 28, 0.5 to 2.7 ns after the CLK fall
+      * - Comparator latch cleared by RST, no initial condition
+        - 4 of 8
+        - 0.5 to 2.8 ns after a CLK edge
+      * - Long-channel phase drivers, reltol 2e-3, trtol 20
+        - 8 of 8
+        -
+
+   Sixty-four cycles are too few to see a rate of one stop in a few hundred
+   cycles. With reltol 2e-3 and trtol 20, three of four full-length runs
+   stopped (at cycles 115, 156 and 203, during a P1 edge). The last accepted
+   steps before such a stop were 0.5 to 0.8 ns long and crossed a sharp
+   edge of a kit gate inside the clock generator (the NOR4 that senses the
+   end of phase 2 overshot to 1.2175 V). The same deck run to cycle 235 at
+   reltol 2e-3 and the default trtol stopped at cycle 160, while reltol
+   1e-3 with trtol 20 or with the default trtol ran through, and so did
+   reltol 2e-3 with a breakpoint every 0.5 ns through 12 ns after each CLK
+   edge, at a higher cost. The whole-modulator decks run at reltol 1e-3 and
+   trtol 20.
 
 Run time of the whole modulator
    The whole modulator (about 320 transistors of PSP, half of them in the

@@ -3,7 +3,8 @@ Design review
 
 Each row gives a failing case found in the plan before design work, its
 severity, the fix now in the design, and the test or run that covers it.
-Rows 13 to 15 come from a second reading of the plan.
+Rows 13 to 15 come from a second reading of the plan. Rows C1 to C5, in the
+second table, come from a review of the first cut on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -128,3 +129,62 @@ Rows 13 to 15 come from a second reading of the plan.
      - The measured phase 2 is held for 650 ns and the ±0.1% band is centred
        on the value reached there.
      - int1_settle, and a settling-script test with that tail
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, and its transient stalls and
+noise were measured in scratch runs at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The phase drivers switched the switch gates in about 0.3 ns, between
+       the simulator's breakpoints. mod_dc stopped with 'timestep too small'
+       about once per 100 clocks, so a 296-cycle run ended about one time in
+       twenty.
+     - high
+     - Each phase line has its own long-channel driver, with 10 to 90% edges
+       of 1.0 ns or more at every condition, and the gaps are sensed on every
+       phase line and complement so that no two phases conduct together.
+     - The clkgen bench and its rows at 12 conditions, the stall census
+       (``make census``) and every whole-modulator run of the sign-off
+   * - C2
+     - Each folding sink carried less than the tail (ota1 154 µA against
+       215 µA, ota2 18.75 µA against 30 µA), so in every slew the NMOS
+       cascode cut off and the boosters railed.
+     - medium
+     - Each sink carries about 1.2 times the tail in both OTAs at every
+       corner.
+     - int1_settle, which prints the booster recovery, and later the model's
+       gain against swing
+   * - C3
+     - The booster loops are feedback amplifiers whose stability was never
+       shown.
+     - medium
+     - Each booster loop has a loop-break pin pair and is measured by
+       voltage and current injection at the held operating point.
+     - ota1_ac and ota2_ac (booster margins and loop gains), int1_settle
+       (booster recovery after the phase-2 slew)
+   * - C4
+     - ota1's input pair carried 62% of its in-band noise power, and the
+       in-band noise read 44.0 µVrms against 25 µVrms.
+     - high
+     - Not fixed yet. The input pair is three times larger after the sink
+       change, which brings the noise to 31 to 36 µVrms at tt. The redesign
+       for noise is the next step of the work.
+     - int1_noise at 12 conditions
+   * - C5
+     - The comparator cell carried an initial condition on its latch, a
+       simulation aid inside the product that also took part in the stalls.
+     - low
+     - RST clears the latch through a third input of its clearing gate, and
+       no cell carries an initial condition.
+     - mod_dc, mod_sine, comparator

@@ -30,7 +30,7 @@ def run_deck(folder, gm, ro, inverted=False):
         + f"setcs sourcepath = ( $sourcepath {ROOT} )\n"
     )
     # the test amplifier's common mode settles at once, so a short lead-in will do
-    body = (ROOT / "benches" / "ota1_ac.sp").read_text().replace(".param nclk=40", ".param nclk=12")
+    body = (ROOT / "benches" / "ota1_ac.sp").read_text().replace(".param nclk=32", ".param nclk=12")
     body = body.splitlines()[1:]
     cells = "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in ["bias", "clkgen", "ota2", "comparator"])
     deck = (
@@ -39,7 +39,7 @@ def run_deck(folder, gm, ro, inverted=False):
         f".lib {MODELS / 'cornerRES.lib'} res_typ\n"
         f".lib {MODELS / 'cornerCAP.lib'} cap_typ\n"
         f".include {STDCELL}\n"
-        ".options method=gear reltol=1e-4\n"
+        ".options method=gear reltol=1e-3\n"
         + cells
         + f".include {folder / 'ota1.spice'}\n"
         + "\n".join(body)
