@@ -30,13 +30,11 @@ Cinn inn 0 2p
 Xdut vdd 0 inp inn refp refn clk rst y sdm2
 Cy y 0 10f
 
-* Loosen the step control for about 300 cycles
-* trtol 20 cuts the run time by a quarter against the default and leaves the
-* cycle-by-cycle error of v1 against an ideal integrator fed with the same bits
-* where it was (about 4 mV rms at tt). reltol 2e-3 would save a quarter more, but
-* then a long step lands across a sharp edge inside the clock generator and the
-* transient stops with 'timestep too small' within about 200 cycles.
-.options klu rshunt=1e12 trtol=20
+* Keep reltol 1e-3 and the default trtol
+* A looser trtol or reltol lets a long step land across a sharp edge inside the
+* clock generator, and the transient stops with 'timestep too small' within a few
+* hundred cycles.
+.options klu rshunt=1e12
 
 .control
 save v(clk) v(y) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) i(vdd)
