@@ -36,9 +36,6 @@ Rbreak brk 0 1meg
 
 * The transient is a card and is started with run, because resume keeps the options of
 * an interactive tran command and would not take the second reltol.
-* trtol 20 cuts the lead-in's run time by about a quarter; the held values it settles
-* are read at the end of a long phase and checked against the held .op
-.options trtol=20
 .tran 0.5n {(nclk + 2)*tclk} 0 2n
 
 .control

@@ -212,9 +212,34 @@ Voltage injection at the CMFB pins
 
 Feedthrough at the end of phase 2
    The falling edge of phase 2 couples about 4 mV into v1, which the first
-   settling script read as a step that never settled. The script now judges
-   the long phase 2 only up to 2 ns before the phase-2 line crosses half the
-   supply, and reads the final value there.
+   settling script read as a step that never settled. The script judged the
+   long phase 2 only up to 2 ns before the phase-2 line crosses half the
+   supply. With the new clock generator the DAC selects fall at least 1.1 ns
+   ahead of phase 2, and their kick starts about 3 ns before that crossing,
+   so the settling time read 643.7 ns, the whole phase, at ss 1.08 V 0 °C.
+   The phase is now judged up to 10 ns before phase 2 falls, which reads
+   52.0 ns on the same record.
+
+Cost of the settling lead-in
+   int1_settle ran its 36 reset cycles and the measured phase at reltol 1e-5
+   with a 0.5 ns step limit, about 12 CPU-minutes a run. The lead-in now
+   runs 24 reset cycles at reltol 1e-3, and the transient stops one cycle
+   before the release and resumes at reltol 1e-5, with a 2 ns step limit.
+   At ss 1.08 V 0 °C the settling time moved from 52.01 to 52.13 ns and the
+   run took 184 CPU-s instead of 334.
+
+Lead-in of the loop-margin and noise rigs
+   The rigs of ota1_ac, ota2_ac and int1_noise ran 40 cycles at reltol 1e-4.
+   They now run 32 cycles at reltol 1e-3. With trtol 20 as well, the lead-in
+   stopped with 'timestep too small' at ff 1.32 V 85 °C and ss 1.08 V 0 °C,
+   6 and 9 ns after a CLK rise, past the breakpoints that the rig places
+   through the first 4 ns after each edge, so trtol stays at its default.
+   At 24 cycles the
+   output common mode was still 15 to 17 mV from VCMO at ss 1.32 V 0 °C and
+   the held .op missed the 20 mV check; at 32 cycles it is 10 mV. Starting
+   the CMFB hold at VDD/4 instead of VDD/2 did not help (17.5 mV at 24
+   cycles). The figures at ff 1.32 V 85 °C were the same to 0.01 dB and
+   0.01° at reltol 1e-3 and 1e-4.
 
 Noise plots after other analyses
    ngspice numbers its plots across analysis types, so after the held .op
@@ -297,6 +322,9 @@ Stalls of the whole-modulator transient
       * - Long-channel phase drivers, reltol 2e-3, trtol 20
         - 8 of 8
         -
+      * - Folding sinks above the tail, reltol 1e-3, trtol 20
+        - 7 of 8
+        - cycle 40, 1.8 ns after the CLK fall, as the comparator fires
 
    Sixty-four cycles are too few to see a rate of one stop in a few hundred
    cycles. With reltol 2e-3 and trtol 20, three of four full-length runs
@@ -307,13 +335,21 @@ Stalls of the whole-modulator transient
    reltol 2e-3 and the default trtol stopped at cycle 160, while reltol
    1e-3 with trtol 20 or with the default trtol ran through, and so did
    reltol 2e-3 with a breakpoint every 0.5 ns through 12 ns after each CLK
-   edge, at a higher cost. The whole-modulator decks run at reltol 1e-3 and
-   trtol 20.
+   edge, at a higher cost. The census then stopped once at reltol 1e-3 and
+   trtol 20 as well, so the whole-modulator decks run at reltol 1e-3 with
+   the default trtol, the setting under which none of the runs above
+   stopped.
 
 Run time of the whole modulator
-   The whole modulator (about 320 transistors of PSP, half of them in the
+   The whole modulator (about 300 PSP transistors, with the kit cells of the
    clock generator) took 16.5 CPU-s per clock at reltol 1e-4 with a 1 ns
-   step limit. KLU, reltol 1e-3 and a 2 ns limit bring it to about 7 CPU-s
-   per clock, and the clock generator with current-starved delays in place
-   of delay cells to about 4 CPU-s per clock, still four times the 1 CPU-s
-   budget of the plan.
+   step limit, and about 4 CPU-s per clock at reltol 1e-3 with KLU and a
+   2 ns limit. The new clock generator has more devices and spreads its
+   events over about 10 ns after each CLK edge, and a run at tt with reltol
+   1e-3 takes about 250 accepted and 80 rejected steps per clock, at about
+   4.5 Newton iterations each and 2.7 ms an iteration: 3.75 CPU-s per clock
+   (30 cycles, one core of an otherwise quiet machine). trtol 20 brought it
+   to 2.8 and reltol 2e-3 with trtol 20 to 1.8 CPU-s per clock, but both
+   stalled (see above). A breakpoint every 0.25 ns through 10 ns after each
+   CLK edge cost 3.9 CPU-s per clock at reltol 2e-3. The 1 CPU-s budget of
+   the plan is missed by almost four times.

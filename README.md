@@ -57,7 +57,7 @@ design notes.
 | VINP, VINN | analog in | common mode 0.6 V ± 50 mV | differential input, full scale ±0.5 V differential, source up to 1 kΩ per side |
 | VREFP, VREFN | analog in | 0.85 V and 0.35 V | reference, 50 Ω source; VREFP − VREFN sets full scale |
 | CLK | digital in | CMOS | 5.12 MHz, duty cycle 48 to 52%, 1 ns edges |
-| RST | digital in | CMOS, active high | clears both integrators |
+| RST | digital in | CMOS, active high | clears both integrators and the comparator's latch |
 | Y | digital out | CMOS | bitstream, valid from 5 ns after CLK falls until the next fall |
 
 While CLK is high (phase 1) Cs1 samples the input and Cs2 samples v1. When CLK falls the
@@ -78,14 +78,18 @@ You need these tools on the machine:
 
 On a fresh machine:
 
-    make sim     # the whole modulator at tt, printing its figures
+    make sim     # the whole modulator at tt (mod_dc and mod_sine), printing their figures
     make test    # the unit tests, then signoff run on every configuration in signoff/
 
 `make bench BENCH=ota1_ac CORNER=ss` runs one bench at one corner while you design.
+`make census` runs the stall census of the whole-modulator transient, outside CI: mod_dc at
+tt for 64 cycles from eight DC inputs 0.1 mV apart, one run folder per worker, and prints
+how many runs reach their end, where the others stopped and the CPU time per clock.
 `signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the list in `signoff/pending`, which `.ci/run` prints, so
 the design is not signed off while that list holds a row. `.ci/run` installs what it
-uses into `build/venv`, runs `make test` and fails on SIGNOFF FAIL or ERROR.
+uses into `build/venv`, runs `make test`, prints the wall and CPU time it took, and fails
+on SIGNOFF FAIL or ERROR.
 
 ## Layout of the repository
 
@@ -93,7 +97,7 @@ uses into `build/venv`, runs `make test` and fails on SIGNOFF FAIL or ERROR.
 |---|---|
 | cells/ | one SPICE subcircuit per block (bias, clkgen, ota1, ota2, comparator) and the wiring of int1, int2 and the modulator (sdm2) |
 | benches/ | ngspice decks, one per bench of the sign-off configuration, and their shared rigs |
-| scripts/ | measurements made outside ngspice: bitstream mean and sine fit, settling time, noise folding |
+| scripts/ | measurements made outside ngspice (bitstream mean and sine fit, settling and booster recovery, noise folding) and the stall census |
 | tests/ | tests of those measurements, and their input cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review and the design notes |
