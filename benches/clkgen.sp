@@ -92,6 +92,9 @@ cw_y y 0 5f
 * and depends on source stepping, which failed at ss for some driver sizes.
 .options rshunt=1e12
 
+* Hold reltol at 1e-4, where the clock generator was sized and its edges judged
+.options reltol=1e-4
+
 .save v(clk) v(y) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(dp) v(dpb) v(dn) v(dnb) i(vgen)
 .tran 0.1n {tdelay+6*tclk} 0 0.5n
 

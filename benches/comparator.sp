@@ -34,6 +34,11 @@ cw_yb yb 0 2f
 cw_inp inp 0 2f
 cw_inn inn 0 2f
 
+* Hold reltol at 1e-4
+* At the project's reltol of 1e-3 two of eight mismatch samples stopped with
+* 'timestep too small' as the comparator fired.
+.options reltol=1e-4
+
 .save v(vdd) v(y)
 .tran 10n 20.5u 0 10n
 

@@ -18,36 +18,45 @@ the 1.2 V supply.
 
 ## Results
 
-The figures below come from schematic simulations (no layout is drawn yet) in the
-`signoff run` of 2026-12-20 that CI made on 8 cores, except the noise figure, which
-comes from `signoff sim signoff/watsd2.toml int1_noise --corner tt --at temp=85 --at vdd=1.32`
-on the same design after a fix to the noise deck. Each row is judged at the tt, ss and ff
-corners, and where the table says so at 1.08 and 1.32 V and at 0 and 85 °C at each of them.
-The design is not signed off: every row below except the bias start-up stands in
-`signoff/pending`.
+The figures below are from schematic simulations (no layout is drawn yet), made with
+`signoff sim signoff/watsd2.toml mod_dc mod_sine comparator ota1_ac ota2_ac int1_settle
+int1_noise bias_startup clkgen -j 8` on 2026-12-20, except the comparator and clock generator
+rows, which come from `signoff sim signoff/watsd2.toml comparator` and `... clkgen` after
+their decks were set to reltol 1e-4 (at reltol 1e-3 two comparator samples stopped with
+'timestep too small'). Nothing else changed between those runs and the commit. Each row is judged at the tt, ss and ff corners, and where the
+table says 12 conditions at 1.08 and 1.32 V and at 0 and 85 °C at each of them. The design
+is not signed off: the rows marked missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Measured (schematic) | Status |
 |---|---|---|---|
-| ota1 open-loop gain, phase-2 network, 10 Hz | ≥ 48 dB | 61.1 to 67.4 dB at 9 of 12 conditions | no value at ss 1.08 V 0 °C, ss 1.32 V 0 °C, ff 1.32 V 85 °C (held .op fails) |
-| ota1 loop phase margin, phase 2 | ≥ 60° | 81.1 to 88.8° at the same 9 | as above |
-| ota1 common-mode loop phase margin | ≥ 45° | 67.1 to 72.3° at the same 9 | as above |
-| ota2 loop phase margin, phase 2 | ≥ 60° | 89.9 to 91.9° at 9 of 12 | no value at 3 conditions |
-| ota2 common-mode loop phase margin | ≥ 45° | 89.8 to 91.7° at 9 of 12 | no value at 3 conditions |
-| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 16.7 to 54.8 ns at 11 of 12 | no value at ss 1.32 V 0 °C (initial .op fails) |
-| in-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 44.0 µVrms at tt 1.32 V 85 °C | missed, ota1 flicker |
-| bias reference current after a 1 ms supply ramp | 5 to 20 µA | 7.62 to 14.87 µA at all 12 | met |
-| bitstream mean at +0.25 FS, 256 cycles | 0.22 to 0.28 | not measured | whole-modulator transient stops early |
-| bitstream mean under mismatch, 4 samples | 0.22 to 0.28 | not measured | as above |
-| sine gain at −6 dBFS, 20 kHz, tt | ±0.5 dB | not measured | as above |
-| supply power at tt | ≤ 0.85 mW | not measured | as above |
-| comparator offset, 8 samples at tt (not binding) | none | sigma 7.64 mV | reported |
+| ota1 open-loop gain, phase-2 network, 10 Hz | ≥ 48 dB | 59.1 to 66.2 dB at 12 conditions | met |
+| ota1 loop phase margin, phase 2 | ≥ 60° | 82.0 to 89.6° at 12 | met |
+| ota1 common-mode loop phase margin | ≥ 45° | 74.3 to 76.6° at 12 | met |
+| ota2 loop phase margin, phase 2 | ≥ 60° | 91.2 to 93.2° at 12 | met |
+| ota2 common-mode loop phase margin | ≥ 45° | 90.4 to 91.8° at 12 | met |
+| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 11.5 to 52.1 ns at 12 (worst ss 1.08 V 0 °C) | met |
+| in-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 30.5 to 37.2 µVrms at 12 | missed, ota1 flicker |
+| bias reference current after a 1 ms supply ramp | 5 to 20 µA | 7.62 to 14.87 µA at 12 | met |
+| bitstream mean at +0.25 FS, 256 cycles | 0.22 to 0.28 | 0.242 (tt), 0.250 (ss), 0.242 (ff) | met |
+| bitstream mean under mismatch, 4 samples at tt | 0.22 to 0.28 | 0.250 in each sample (mean of v1 116.4 to 127.3 mV) | met |
+| sine gain at −6 dBFS, 20 kHz, tt | ±0.5 dB | −0.18 dB | met |
+| supply power at tt | ≤ 0.85 mW | 0.725 mW | met |
+| comparator offset, 8 samples at tt (not binding) | none | sigma 4.26 mV, −8.07 to 5.13 mV | reported |
 | SNDR, swing agreement, decimator rows | | not built | the model and sinc3_decim come later |
 
-With the first ota1 (half the current of the present one) the whole-modulator DC run
-finished at tt and gave a bitstream mean of exactly 0.25 (`signoff sim signoff/watsd2.toml
-mod_dc --corner tt`), which shows the loop works. The present design stops the same
-transient with 'timestep too small' after a few microseconds at every corner; see the
-design notes.
+The project adds rows of its own for the clock generator and the booster loops:
+
+| Row | Limit | Measured (schematic) | Status |
+|---|---|---|---|
+| fastest 10–90% edge of a switch-gate phase | ≥ 1.0 ns | 1.04 to 1.91 ns at 12 | met |
+| time between one phase leaving conduction and the other entering it, 0.25 V from the rail | ≥ 0.5 ns | 1.08 to 3.47 ns at 12 | met |
+| non-overlap gap at mid-swing | 1.5 to 5 ns | 1.87 to 4.84 ns at 12 | met |
+| clock generator supply current | ≤ 40 µA | 6.1 to 9.3 µA at 12 | met |
+| ota1 NMOS- and PMOS-cascode booster loop margins | ≥ 45° | 63.2 to 65.4° and 83.5 to 97.8° at 12 | met |
+| ota2 NMOS-cascode booster loop margin | ≥ 45° | 61.1 to 64.6° at 12 | met |
+| ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 13.0 to 55.8 ns at 12 | met |
+
+The booster loops have 9.0 to 25.5 dB of loop gain at 100 kHz in ota1.
 
 ## Ports
 
@@ -104,13 +113,19 @@ on SIGNOFF FAIL or ERROR.
 
 ## Simulation cost
 
-The whole-modulator transient costs about 3.8 CPU-s per clock at tt: a 70-cycle run of
-the mod_sine deck with the first ota1 took 269 CPU-s on one core (schematic, ngspice 45 with KLU, reltol 1e-3
-and a 2 ns step limit, the operating point included). That is four times the 1 CPU-s per
-clock of the plan. About 320 PSP transistors are evaluated at some 200 time points per
-clock, because every clock edge forces short steps. Each mod_dc or mod_sine run covers
-296 clocks and takes about 20 to 30 minutes.
+The whole-modulator transient costs about 3.75 CPU-s per clock at tt: a 30-cycle mod_dc
+run took 112 CPU-s on one core of an otherwise quiet machine (schematic, ngspice 45 with
+KLU, reltol 1e-3 and a 2 ns step limit). That is almost four times the 1 CPU-s per clock
+of the plan. About 300 PSP transistors are evaluated at some 250 accepted and 80 rejected
+time points per clock, because the clock generator's events after each CLK edge force
+short steps. Looser step control was cheaper (2.8 CPU-s per clock with trtol 20, 1.8 with
+reltol 2e-3 as well) but let the transient stop with 'timestep too small'; see the design
+notes.
 
-`make test` took 2859 s (48 minutes) of wall time on 8 cores in CI, over the 30-minute
-aim. The longest items are the 12 int1_settle runs at reltol 1e-5 (about 12 minutes each)
-and the whole-modulator runs.
+The run that gave the results above (every bench at every corner, condition and sample,
+8 workers) took 18,320 CPU-s, 305 CPU-minutes, in 2,321 s of wall time on 8 cores, while
+other runs shared the machine. That is over the aim of about 200 CPU-minutes for
+`make test`, so on a machine with only 2 cores CI would take about two and a half hours.
+The eight whole-modulator runs (2,368 clocks) take about half of it, and the 48 block
+runs whose rigs hold int1 or int2 (a 32-cycle lead-in, or 24 reset cycles for
+int1_settle) most of the rest. `.ci/run` prints its own CPU total beside the wall time.
