@@ -128,4 +128,7 @@ other runs shared the machine. That is over the aim of about 200 CPU-minutes for
 `make test`, so on a machine with only 2 cores CI would take about two and a half hours.
 The eight whole-modulator runs (2,368 clocks) take about half of it, and the 48 block
 runs whose rigs hold int1 or int2 (a 32-cycle lead-in, or 24 reset cycles for
-int1_settle) most of the rest. `.ci/run` prints its own CPU total beside the wall time.
+int1_settle) most of the rest. `.ci/run` prints its own CPU total beside the wall time:
+on a clean clone of this design, with an empty HOME, it printed 2,702 s of wall time for
+`make test` on 8 cores and 19,992 CPU-s (333 CPU-minutes) for the whole CI run, with the
+verdict SIGNOFF OPEN and the same figures as the table above.
