@@ -187,6 +187,16 @@ Metastable start
    NOR, so the latch has a single state while the modulator is reset, and
    the cell carries no initial condition.
 
+Run time and stalls of the offset bench
+   The offset bench ran the clock generator to make the comparator clock,
+   which cost most of its 330 CPU-s a sample. The comparator is now clocked
+   from a bench source through 50 Ω and loads Y with the clock generator's
+   input inverter, which takes about 20 CPU-s. At the project's reltol of
+   1e-3, two of the eight mismatch samples stopped with 'timestep too small'
+   as the comparator fired, and the others read up to 12 mV where reltol
+   1e-4 reads −8.1 to 5.1 mV, so the bench keeps reltol 1e-4. The ramp now
+   spans ±30 mV, about four sigma of the 4.3 mV seen over the eight samples.
+
 Start check of the offset bench
    At ss the offset bench first printed nothing, because Y read -0.9 µV at
    the start and failed a test for a non-negative level. The test now only
@@ -269,8 +279,8 @@ Common mode read from an open CMFB loop
    is the held CMFB node times the open-loop common-mode gain, and a hold
    that is 14 µV off moved it by 35 mV. The 20 mV check is now made on the
    transient at the read time against VCMO at that time, and the CMFB hold
-   is trimmed by secant steps until the .op output common mode is within
-   2 mV of the transient's.
+   is trimmed by Newton steps until the .op output common mode is within
+   1 mV of the transient's (see the next entry).
 
 Held .op at a few corners
    After ota1 was scaled, the held .op of ota1_ac failed at ss 1.08 V 0 °C
@@ -284,11 +294,10 @@ Held .op at a few corners
    source. The second reading skips the transient and starts the held .op
    from those voltages, which converges directly or with dynamic gmin. The
    deck finds its own file from the ngspice command line, so it must be the
-   last argument. The initial .op of each rig runs at reltol 1e-3 and the
-   transient then resumes at the deck's own reltol, which cures ss 1.32 V
-   0 °C. The option only reaches the resumed run when the transient is a
-   .tran card started with run. A single Newton step on the CMFB hold left
-   37 mV at ff 1.32 V 85 °C, so up to four steps are taken.
+   last argument. The initial .op of every rig at ss 1.32 V 0 °C fails gmin
+   and source stepping at reltol 1e-4 and converges at 1e-3, which is now the
+   project's reltol. A single Newton step on the CMFB hold left 37 mV at ff
+   1.32 V 85 °C, so up to four steps are taken.
 
 Stalls of the whole-modulator transient
    The first whole-modulator transient stopped with 'timestep too small'
