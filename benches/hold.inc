@@ -34,8 +34,6 @@ Vbreak brk 0 pwl(0 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9
 + {tclk/2+3.8n} 0 {tclk/2+3.9n} 0 {tclk/2+4n} 0 {tclk} 0) r=0
 Rbreak brk 0 1meg
 
-* The transient is a card and is started with run, because resume keeps the options of
-* an interactive tran command and would not take the second reltol.
 .tran 0.5n {(nclk + 2)*tclk} 0 2n
 
 .control
@@ -43,18 +41,9 @@ save v(sump) v(sumn) v(cms) v(outp) v(outn) v(vcmo) v(otainp) v(otainn) v(cmc) i
 if $?heldstart
   echo "second reading: the held .op starts from the transient's last node voltages"
 else
-  * initial operating point at reltol 1e-3, the transient at the deck's own reltol
-  * At ss, 1.32 V and 0 C the initial .op fails gmin and source stepping at reltol 1e-4.
-  set deckreltol = 1e-3
-  if $?reltol
-    set deckreltol = $reltol
-  end
-  option reltol=1e-3
-  stop when time > 1e-12
+  * The initial .op needs the project's reltol of 1e-3: at 1e-4 it fails gmin and
+  * source stepping at ss, 1.32 V and 0 C.
   run
-  option reltol=$deckreltol
-  delete all
-  resume
   let tend = (nclk + 2)*tclk
   let tlast = time[length(time) - 1]
   if tlast < tend - 1e-9

@@ -30,7 +30,7 @@ Cinn inn 0 2p
 Xdut vdd 0 inp inn refp refn clk rst y sdm2
 Cy y 0 10f
 
-* Keep reltol 1e-3 and the default trtol
+* Keep the project's reltol of 1e-3 and the default trtol
 * A looser trtol or reltol lets a long step land across a sharp edge inside the
 * clock generator, and the transient stops with 'timestep too small' within a few
 * hundred cycles.
@@ -38,7 +38,6 @@ Cy y 0 10f
 
 .control
 save v(clk) v(y) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) i(vdd)
-option reltol=1e-3
 let tstop = ncycles*tclk + 2e-9
 tran 0.5n $&tstop 0 2n
 let tlast = time[length(time) - 1]
