@@ -1,5 +1,6 @@
 * Settle, then hold an integrator in phase 2
-* The clocked transient settles the summing and CMFB nodes, which only capacitors,
+* The rig starts at its operating point (see its start elements), and the clocked
+* transient of nclk cycles settles the summing and CMFB nodes, which only capacitors,
 * gates and open switches touch in phase 2. Their holds are 1 Tohm in the transient.
 * For .op, .ac and .noise the holds are lowered to 300 kohm: gate leakage (tens of
 * pA, up to 0.5 nA at ff and 85 C) would move a node held through 1 Tohm by volts.
@@ -113,6 +114,7 @@ alter vhsp dc = $targetsp
 alter vhsn dc = $targetsn
 alter vhcm dc = $holdcm
 alter vhcmfine dc = 0
+alter vstart dc = 0
 alter rhsp = 300k
 alter rhsn = 300k
 alter rhcm = 300k

@@ -1,24 +1,29 @@
 first integrator settling after a full DAC step
 .param vdd=1.2
 .param tclk=195.3125n
-* reset while the CMFB settles, release in phase 1 of cycle nrst, which samples +FS
-.param nrst=24
-.param nclk={nrst+1}
+* The rig starts at its operating point with a -FS input, which with Y = 0 moves no
+* charge. The input steps to +FS in phase 2 of cycle nstep - 1, so phase 1 of cycle
+* nstep samples +FS and its phase 2 integrates a full DAC step, +0.5 V at the output.
+.param nstep=4
+.param nclk={nstep+1}
+.param vin0=-0.5
 .param vin=0.5
+.param tin={(nstep-0.25)*tclk}
 * the measured phase 2 is held for 650 ns so that the band is centred on the final value
 .param tlong=650n
-.param tend={(nrst+0.5)*tclk+tlong+50n}
+.param tend={(nstep+0.5)*tclk+tlong+50n}
 .csparam tend={tend}
-* reltol 1e-5 from phase 1 of the cycle before the release
-.param tfine={(nrst-1)*tclk}
+* reltol 1e-5 from phase 1 of the cycle before the step
+.param tfine={(nstep-1)*tclk}
 .csparam tfine={tfine}
 .include cells/int1.spice
 .include cells/int2.spice
 .include benches/int1_rig.inc
 
-Vrst rsts 0 pwl(0 {vdd} {(nrst+0.125)*tclk} {vdd} {(nrst+0.125)*tclk+1n} 0)
+* no reset: the rig starts at its operating point
+Vrst rsts 0 dc 0
 Vy ys 0 dc 0
-Vforce force 0 pwl(0 0 {(nrst+0.5)*tclk+tlong} 0 {(nrst+0.5)*tclk+tlong+1n} {vdd})
+Vforce force 0 pwl(0 0 {(nstep+0.5)*tclk+tlong} 0 {(nstep+0.5)*tclk+tlong+1n} {vdd})
 
 * The transient is a card and is started with run, because resume keeps the options of
 * an interactive tran command and would not take the tighter reltol.
@@ -37,7 +42,7 @@ if tstop < tfine
   quit
 end
 
-* release and measured phase 2 at reltol 1e-5
+* step and measured phase 2 at reltol 1e-5
 option reltol=1e-5
 delete all
 resume

@@ -1,8 +1,13 @@
 * bench stimulus: supply, clock, reference, input, bias and clock generator
-* Needs the parameters vdd, tclk, vin (differential input) and nclk (clock cycles
-* before phase 2 is held), and the sources Vy (DAC select, 1 = Y), Vrst and Vforce.
+* Needs the parameters vdd, tclk, vin0 and vin (differential input before and after
+* tin), nclk (clock cycles before phase 2 is held), and the sources Vy (DAC select,
+* 1 = Y), Vrst and Vforce.
 
 Vdd vdd 0 {vdd}
+
+* 1 Tohm from every node to ground, without which the operating point at t = 0
+* fails gmin and source stepping at ss, 1.08 V and 0 C
+.options rshunt=1e12
 
 * clock: nclk cycles, then held low (phase 2) until the deck's Vforce raises it
 Vpulse pulse 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
@@ -20,11 +25,11 @@ Vrefn refns 0 0.35
 Rrefn refns refn 50
 Crefn refn 0 2p
 
-* input, 1 kohm and 2 pF per side
-Vinp inps 0 {0.6+vin/2}
+* input, 1 kohm and 2 pF per side; it steps from vin0 to vin at tin
+Vinp inps 0 pwl(0 {0.6+vin0/2} {tin} {0.6+vin0/2} {tin+1n} {0.6+vin/2})
 Rinp inps inp 1k
 Cinp inp 0 2p
-Vinn inns 0 {0.6-vin/2}
+Vinn inns 0 pwl(0 {0.6-vin0/2} {tin} {0.6-vin0/2} {tin+1n} {0.6-vin/2})
 Rinn inns inn 1k
 Cinn inn 0 2p
 

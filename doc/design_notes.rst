@@ -239,17 +239,43 @@ Cost of the settling lead-in
    run took 184 CPU-s instead of 334.
 
 Lead-in of the loop-margin and noise rigs
-   The rigs of ota1_ac, ota2_ac and int1_noise ran 40 cycles at reltol 1e-4.
-   They now run 32 cycles at reltol 1e-3. With trtol 20 as well, the lead-in
-   stopped with 'timestep too small' at ff 1.32 V 85 °C and ss 1.08 V 0 °C,
-   6 and 9 ns after a CLK rise, past the breakpoints that the rig places
-   through the first 4 ns after each edge, so trtol stays at its default.
-   At 24 cycles the
-   output common mode was still 15 to 17 mV from VCMO at ss 1.32 V 0 °C and
-   the held .op missed the 20 mV check; at 32 cycles it is 10 mV. Starting
-   the CMFB hold at VDD/4 instead of VDD/2 did not help (17.5 mV at 24
-   cycles). The figures at ff 1.32 V 85 °C were the same to 0.01 dB and
-   0.01° at reltol 1e-3 and 1e-4.
+   The rigs of ota1_ac, ota2_ac and int1_noise first ran 40 cycles at
+   reltol 1e-4, then 32 cycles at reltol 1e-3, and int1_settle 24 reset
+   cycles. Most of those cycles undid the start. The operating point at
+   t = 0 leaves the CMFB loop open, so the outputs sat near 0.13 V, and the
+   reset that followed shorted each summing node to its output, so the
+   summing nodes sat at VCMO instead of VCMI. Every phase 2 of the reset then
+   pumped about 0.7 pC from the outputs into VCMI, which moved VCMI and
+   VCMO by up to 100 mV, and the output common mode needed about 30 cycles
+   to come within 10 mV of VCMO. A transient run at reltol 1e-3 with trtol
+   20 stopped with 'timestep too small' at ff 1.32 V 85 °C and ss 1.08 V
+   0 °C, 6 and 9 ns after a CLK rise, so trtol stays at its default.
+
+   The rigs now start at the operating point. Bench elements that carry
+   current only at t = 0 tie each summing node to VCMI through 1 mS, join
+   the outputs through 10 mS and feed the output common-mode error into the
+   CMFB sense node through 1 mS, and the rig runs without reset. After four
+   cycles the output common mode is -1.1 to +3.4 mV from VCMO in the 24
+   ota1_ac and ota2_ac runs at ss, tt and ff, and against the 32-cycle rig of the
+   earlier sign-off run the open-loop gain moves by at most 0.11 dB, the
+   loop margins by 0.2°, the booster margins by 0.41° and the in-band noise
+   by 0.29 µVrms. A first version of these elements also fed the
+   output difference back to the summing nodes, and another left out the
+   join of the outputs. Both left a high-gain loop in the operating point,
+   which then failed gmin and source stepping at ss 1.08 V 0 °C in ota1_ac
+   and int1_settle. Every node of a rig now also has 1 TΩ to ground
+   (rshunt), without which the same point failed again. The rigs run 4 clock
+   cycles before the held phase 2, and int1_settle steps its input from
+   -FS to +FS in the cycle before the measured one. The 16 rig runs at tt
+   (ota1_ac, ota2_ac, int1_settle and int1_noise at four conditions) took
+   926 CPU-s, against about 3,200 with the old starts.
+
+Settling step from the operating point
+   The old int1_settle released the reset in the measured cycle, so the
+   step started with the summing nodes at VCMO, 0.3 V above their level in
+   operation, and the PMOS input pair close to the edge of its range at
+   1.08 V. From the operating point the settling time at ss 1.08 V 0 °C is
+   22.4 ns instead of 52.1 ns, and 10.7 to 22.4 ns over the 12 conditions.
 
 Noise plots after other analyses
    ngspice numbers its plots across analysis types, so after the held .op
