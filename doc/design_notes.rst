@@ -232,11 +232,12 @@ Feedthrough at the end of phase 2
 
 Cost of the settling lead-in
    int1_settle ran its 36 reset cycles and the measured phase at reltol 1e-5
-   with a 0.5 ns step limit, about 12 CPU-minutes a run. The lead-in now
-   runs 24 reset cycles at reltol 1e-3, and the transient stops one cycle
-   before the release and resumes at reltol 1e-5, with a 2 ns step limit.
+   with a 0.5 ns step limit, about 12 CPU-minutes a run. The lead-in then
+   ran 24 reset cycles at reltol 1e-3, and the transient stopped one cycle
+   before the release and resumed at reltol 1e-5, with a 2 ns step limit.
    At ss 1.08 V 0 °C the settling time moved from 52.01 to 52.13 ns and the
-   run took 184 CPU-s instead of 334.
+   run took 184 CPU-s instead of 334. The bench now starts from the
+   operating point instead (see the next two entries).
 
 Lead-in of the loop-margin and noise rigs
    The rigs of ota1_ac, ota2_ac and int1_noise first ran 40 cycles at

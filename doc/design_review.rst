@@ -103,8 +103,10 @@ second table, come from a review of the first cut on transistors.
        cycle, so a floating start needs about 29 cycles.
      - low
      - Whole-modulator decks run 8 reset cycles and 32 lead-in cycles
-       before the measured window.
-     - mod_dc, mod_sine
+       before the measured window. The block rigs start at the operating
+       point that bench elements set at t = 0, and check the output common
+       mode after 4 cycles.
+     - mod_dc, mod_sine, ota1_ac, ota2_ac, int1_noise
    * - 13
      - An SNDR tone at the 20 kHz band edge puts every harmonic out of band,
        so a −70 dBc third harmonic is never seen.
