@@ -39,7 +39,7 @@ Cy y 0 10f
 .control
 save v(clk) v(y) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) i(vdd)
 let tstop = ncycles*tclk + 2e-9
-tran 0.5n $&tstop 0 2n
+tran 0.5n $&tstop 0 5n
 let tlast = time[length(time) - 1]
 if tlast < tstop - 1e-9
   echo "transient stopped early, no figures"

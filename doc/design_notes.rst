@@ -361,6 +361,9 @@ Stalls of the whole-modulator transient
       * - Folding sinks above the tail, reltol 1e-3, trtol 20
         - 7 of 8
         - cycle 40, 1.8 ns after the CLK fall, as the comparator fires
+      * - Same design, reltol 1e-3, default trtol, 5 ns step limit
+        - 8 of 8 at each of tt, ss and ff
+        -
 
    Sixty-four cycles are too few to see a rate of one stop in a few hundred
    cycles. With reltol 2e-3 and trtol 20, three of four full-length runs
@@ -389,3 +392,16 @@ Run time of the whole modulator
    stalled (see above). A breakpoint every 0.25 ns through 10 ns after each
    CLK edge cost 3.9 CPU-s per clock at reltol 2e-3. The 1 CPU-s budget of
    the plan is missed by almost four times.
+
+   Other settings were tried on 48 cycles of mod_dc at tt, counting Newton
+   iterations (64,471 with a 2 ns step limit). A 5 ns limit saved 6%
+   (60,408), since most steps fall in the 10 ns after each CLK edge, and
+   is now used, after the census above ran through at tt, ss and ff
+   (2.8 to 3.8 CPU-s per clock with eight runs sharing eight cores). trtol
+   10 saved 18% but was not taken, because trtol 20 stalled. The
+   trapezoidal method saved 29% but rang from step to step (every step of
+   v1 in the quiet part of phase 2 changed sign). 30 fF on each of 22
+   internal nets of the clock generator, to soften the kit gates' edges,
+   cost 3% more iterations and 20% more steps. maxord 3, newtrunc, itl4 30
+   and vntol 1e-5 or 1e-4 changed nothing, and abstol 1e-10 stalled at
+   2.64 µs.
