@@ -400,7 +400,7 @@ Run time of the whole modulator
    (2.8 to 3.8 CPU-s per clock with eight runs sharing eight cores). trtol
    10 saved 18% but was not taken, because trtol 20 stalled. The
    trapezoidal method saved 29% but rang from step to step (every step of
-   v1 in the quiet part of phase 2 changed sign). 30 fF on each of 22
+   v1 in the quiet part of phase 1 changed sign). 30 fF on each of 22
    internal nets of the clock generator, to soften the kit gates' edges,
    cost 3% more iterations and 20% more steps. maxord 3, newtrunc, itl4 30
    and vntol 1e-5 or 1e-4 changed nothing, and abstol 1e-10 stalled at
