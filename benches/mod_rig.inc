@@ -30,16 +30,16 @@ Cinn inn 0 2p
 Xdut vdd 0 inp inn refp refn clk rst y sdm2
 Cy y 0 10f
 
-* Keep the project's reltol of 1e-3 and the default trtol
+* Keep the project's reltol of 1e-3, the default trtol and a 2 ns step limit
 * A looser trtol or reltol lets a long step land across a sharp edge inside the
 * clock generator, and the transient stops with 'timestep too small' within a few
-* hundred cycles.
+* hundred cycles. With a 5 ns limit one mismatch sample stopped in cycle 183.
 .options klu rshunt=1e12
 
 .control
 save v(clk) v(y) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) i(vdd)
 let tstop = ncycles*tclk + 2e-9
-tran 0.5n $&tstop 0 5n
+tran 0.5n $&tstop 0 2n
 let tlast = time[length(time) - 1]
 if tlast < tstop - 1e-9
   echo "transient stopped early, no figures"

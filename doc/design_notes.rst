@@ -395,9 +395,13 @@ Run time of the whole modulator
 
    Other settings were tried on 48 cycles of mod_dc at tt, counting Newton
    iterations (64,471 with a 2 ns step limit). A 5 ns limit saved 6%
-   (60,408), since most steps fall in the 10 ns after each CLK edge, and
-   is now used, after the census above ran through at tt, ss and ff
-   (2.8 to 3.8 CPU-s per clock with eight runs sharing eight cores). trtol
+   (60,408), since most steps fall in the 10 ns after each CLK edge. The
+   census ran through with it at tt, ss and ff (2.8 to 3.8 CPU-s per clock
+   with eight runs sharing eight cores), but in the next CI run the second
+   mismatch sample of mod_dc stopped with 'timestep too small' in cycle
+   183, 2.2 ns after the CLK fall, and did so again when rerun alone. With
+   the 2 ns limit the same sample runs through, so the limit stays at
+   2 ns. trtol
    10 saved 18% but was not taken, because trtol 20 stalled. The
    trapezoidal method saved 29% but rang from step to step (every step of
    v1 in the quiet part of phase 1 changed sign). 30 fF on each of 22
