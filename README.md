@@ -18,24 +18,21 @@ the 1.2 V supply.
 
 ## Results
 
-The figures below are from schematic simulations (no layout is drawn yet), made with
-`signoff sim signoff/watsd2.toml mod_dc mod_sine comparator ota1_ac ota2_ac int1_settle
-int1_noise bias_startup clkgen -j 8` on 2026-12-20, except the comparator and clock generator
-rows, which come from `signoff sim signoff/watsd2.toml comparator` and `... clkgen` after
-their decks were set to reltol 1e-4 (at reltol 1e-3 two comparator samples stopped with
-'timestep too small'). Nothing else changed between those runs and the commit. Each row is judged at the tt, ss and ff corners, and where the
-table says 12 conditions at 1.08 and 1.32 V and at 0 and 85 °C at each of them. The design
-is not signed off: the rows marked missed or not built stand in `signoff/pending`.
+The figures below are from schematic simulations (no layout is drawn yet), made by the CI
+run of this design (`.ci/run` on a clean clone with an empty HOME, 2026-12-20). Each row is
+judged at the tt, ss and ff corners, and where the table says 12 conditions at 1.08 and
+1.32 V and at 0 and 85 °C at each of them. The design is not signed off: the rows marked
+missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Measured (schematic) | Status |
 |---|---|---|---|
-| ota1 open-loop gain, phase-2 network, 10 Hz | ≥ 48 dB | 59.1 to 66.2 dB at 12 conditions | met |
-| ota1 loop phase margin, phase 2 | ≥ 60° | 82.0 to 89.6° at 12 | met |
-| ota1 common-mode loop phase margin | ≥ 45° | 74.3 to 76.6° at 12 | met |
+| ota1 open-loop gain, phase-2 network, 10 Hz | ≥ 48 dB | 59.2 to 66.2 dB at 12 conditions | met |
+| ota1 loop phase margin, phase 2 | ≥ 60° | 82.0 to 89.5° at 12 | met |
+| ota1 common-mode loop phase margin | ≥ 45° | 74.2 to 76.5° at 12 | met |
 | ota2 loop phase margin, phase 2 | ≥ 60° | 91.2 to 93.2° at 12 | met |
-| ota2 common-mode loop phase margin | ≥ 45° | 90.4 to 91.8° at 12 | met |
-| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 11.5 to 52.1 ns at 12 (worst ss 1.08 V 0 °C) | met |
-| in-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 30.5 to 37.2 µVrms at 12 | missed, ota1 flicker |
+| ota2 common-mode loop phase margin | ≥ 45° | 90.4 to 91.7° at 12 | met |
+| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 10.7 to 22.4 ns at 12 (worst ss 1.08 V 0 °C) | met |
+| in-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 30.2 to 37.1 µVrms at 12 | missed, ota1 flicker |
 | bias reference current after a 1 ms supply ramp | 5 to 20 µA | 7.62 to 14.87 µA at 12 | met |
 | bitstream mean at +0.25 FS, 256 cycles | 0.22 to 0.28 | 0.242 (tt), 0.250 (ss), 0.242 (ff) | met |
 | bitstream mean under mismatch, 4 samples at tt | 0.22 to 0.28 | 0.250 in each sample (mean of v1 116.4 to 127.3 mV) | met |
@@ -52,11 +49,11 @@ The project adds rows of its own for the clock generator and the booster loops:
 | time between one phase leaving conduction and the other entering it, 0.25 V from the rail | ≥ 0.5 ns | 1.08 to 3.47 ns at 12 | met |
 | non-overlap gap at mid-swing | 1.5 to 5 ns | 1.87 to 4.84 ns at 12 | met |
 | clock generator supply current | ≤ 40 µA | 6.1 to 9.3 µA at 12 | met |
-| ota1 NMOS- and PMOS-cascode booster loop margins | ≥ 45° | 63.2 to 65.4° and 83.5 to 97.8° at 12 | met |
-| ota2 NMOS-cascode booster loop margin | ≥ 45° | 61.1 to 64.6° at 12 | met |
-| ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 13.0 to 55.8 ns at 12 | met |
+| ota1 NMOS- and PMOS-cascode booster loop margins | ≥ 45° | 63.2 to 65.5° and 83.6 to 98.2° at 12 | met |
+| ota2 NMOS-cascode booster loop margin | ≥ 45° | 61.3 to 64.9° at 12 | met |
+| ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 8.4 to 25.4 ns at 12 | met |
 
-The booster loops have 9.0 to 25.5 dB of loop gain at 100 kHz in ota1.
+The booster loops have 9.2 to 25.6 dB of loop gain at 100 kHz in ota1.
 
 ## Ports
 
@@ -113,22 +110,23 @@ on SIGNOFF FAIL or ERROR.
 
 ## Simulation cost
 
-The whole-modulator transient costs about 3.75 CPU-s per clock at tt: a 30-cycle mod_dc
-run took 112 CPU-s on one core of an otherwise quiet machine (schematic, ngspice 45 with
+The whole-modulator transient costs about 3.9 CPU-s per clock at tt: a full mod_dc run of
+296 cycles took 1,155 CPU-s with one other run on the machine (schematic, ngspice 45 with
 KLU, reltol 1e-3 and a 2 ns step limit). That is almost four times the 1 CPU-s per clock
-of the plan. About 300 PSP transistors are evaluated at some 250 accepted and 80 rejected
-time points per clock, because the clock generator's events after each CLK edge force
-short steps. Looser step control was cheaper (2.8 CPU-s per clock with trtol 20, 1.8 with
-reltol 2e-3 as well) but let the transient stop with 'timestep too small'; see the design
-notes.
+of the plan. About 300 PSP transistors are evaluated at some 250 accepted and 70 rejected
+time points per clock, with about 4.5 Newton iterations each, because the events of the
+clock generator and the comparator after each CLK edge force short steps. Looser step
+control (trtol 20, reltol 2e-3, a 5 ns step limit) let the transient stop with 'timestep
+too small', and the trapezoidal method rang from step to step; see the design notes.
 
-The run that gave the results above (every bench at every corner, condition and sample,
-8 workers) took 18,320 CPU-s, 305 CPU-minutes, in 2,321 s of wall time on 8 cores, while
-other runs shared the machine. That is over the aim of about 200 CPU-minutes for
-`make test`, so on a machine with only 2 cores CI would take about two and a half hours.
-The eight whole-modulator runs (2,368 clocks) take about half of it, and the 48 block
-runs whose rigs hold int1 or int2 (a 32-cycle lead-in, or 24 reset cycles for
-int1_settle) most of the rest. `.ci/run` prints its own CPU total beside the wall time:
-on a clean clone of this design, with an empty HOME, it printed 2,702 s of wall time for
-`make test` on 8 cores and 19,992 CPU-s (333 CPU-minutes) for the whole CI run, with the
-verdict SIGNOFF OPEN and the same figures as the table above.
+The block rigs (ota1_ac, ota2_ac, int1_settle and int1_noise) start at the integrator's
+operating point and run 4 clock cycles before the held or measured phase 2, so their 48
+runs took about 3,100 CPU-s in the CI run, against 9,700 with the earlier 32-cycle lead-in
+(each the sum of the run times of single-threaded ngspice processes).
+`.ci/run` prints its own CPU total beside the wall time. On a clean clone of this design,
+with an empty HOME, it printed 1,889 s of wall time for `make test` on 8 cores and
+14,295 CPU-s (238 CPU-minutes) for the whole CI run, with the verdict SIGNOFF OPEN and the
+figures of the table above. The eight whole-modulator runs (2,368 clocks) took about
+10,560 of those CPU-s, 1,320 each while eight runs shared the eight cores. That is over the
+aim of about 200 CPU-minutes, and on a machine with only 2 cores CI would take close to
+its 120-minute limit.
