@@ -42,7 +42,7 @@ save v(sump) v(sumn) v(cms) v(outp) v(outn) v(vcmo) v(otainp) v(otainn) v(cmc) i
 if $?heldstart
   echo "second reading: the held .op starts from the transient's last node voltages"
 else
-  * The initial .op needs the project's reltol of 1e-3: at 1e-4 it fails gmin and
+  * The initial .op runs at the project's reltol of 1e-3. At 1e-4 it failed gmin and
   * source stepping at ss, 1.32 V and 0 C.
   run
   let tend = (nclk + 2)*tclk

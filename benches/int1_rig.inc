@@ -33,20 +33,9 @@ Rhcm cms hcm 1T noisy=0
 Vhcm hcm hcmfine dc {vdd/2}
 Vhcmfine hcmfine 0 dc 0
 
-* start of the transient
-* The operating point at t = 0 is solved with int1 where normal operation keeps it:
-* summing nodes at VCMI, outputs at VCMO, no differential charge on Ci1 and the CMFB
-* sense node where its loop holds the outputs. Bench elements, live only at t = 0 and
-* turned off by Vstart for the held .op, set that start: 1 mS from each summing node to
-* VCMI, 10 mS across the outputs, and 1 mS from the output common-mode error into the
-* CMFB sense node. Without them the start has the outputs near ground and the summing
-* nodes at VCMO, and the rig needs about 30 cycles to reach its operating point.
-Vstart start 0 dc 1
-Bstsp 0 sump i = 1m*v(start)*(time < 1p ? 1 : 0)*(v(vcmi) - v(sump))
-Bstsn 0 sumn i = 1m*v(start)*(time < 1p ? 1 : 0)*(v(vcmi) - v(sumn))
-Bsto outp outn i = 10m*v(start)*(time < 1p ? 1 : 0)*(v(outp) - v(outn))
-Bstcm 0 cms i = 1m*v(start)*(time < 1p ? 1 : 0)*((v(outp) + v(outn))/2 - v(vcmo))
-* int2, in reset, needs only its common-mode loop
+.include benches/start.inc
+
+* int2, in reset, needs only its common-mode start
 Bstc2 0 cm2 i = 1m*v(start)*(time < 1p ? 1 : 0)*((v(v2p) + v(v2n))/2 - v(vcmo2))
 
 * load: int2 held in reset so that v2 stays put, comparator on its output
