@@ -409,5 +409,5 @@ Run time of the whole modulator
    cost 3% more iterations and 20% more steps. maxord 3, newtrunc, itl4 30
    and vntol 1e-5 or 1e-4 changed nothing, and abstol 1e-10 stalled at
    2.64 µs. In the CI run of this design the eight whole-modulator runs
-   took about 10,560 of its 14,295 CPU-s (238 CPU-minutes), so the aim of
+   took about 10,260 of its 13,718 CPU-s (228 CPU-minutes), so the aim of
    about 200 CPU-minutes now depends on the cost per clock.

@@ -121,12 +121,12 @@ too small', and the trapezoidal method rang from step to step; see the design no
 
 The block rigs (ota1_ac, ota2_ac, int1_settle and int1_noise) start at the integrator's
 operating point and run 4 clock cycles before the held or measured phase 2, so their 48
-runs took about 3,100 CPU-s in the CI run, against 9,700 with the earlier 32-cycle lead-in
+runs took about 2,700 CPU-s in the CI run, against 9,700 with the earlier 32-cycle lead-in
 (each the sum of the run times of single-threaded ngspice processes).
 `.ci/run` prints its own CPU total beside the wall time. On a clean clone of this design,
-with an empty HOME, it printed 1,889 s of wall time for `make test` on 8 cores and
-14,295 CPU-s (238 CPU-minutes) for the whole CI run, with the verdict SIGNOFF OPEN and the
+with an empty HOME, it printed 1,808 s of wall time for `make test` on 8 cores and
+13,718 CPU-s (228 CPU-minutes) for the whole CI run, with the verdict SIGNOFF OPEN and the
 figures of the table above. The eight whole-modulator runs (2,368 clocks) took about
-10,560 of those CPU-s, 1,320 each while eight runs shared the eight cores. That is over the
+10,260 of those CPU-s, 1,280 each while eight runs shared the eight cores. That is over the
 aim of about 200 CPU-minutes, and on a machine with only 2 cores CI would take close to
 its 120-minute limit.
