@@ -96,7 +96,9 @@ cw_y y 0 5f
 .options reltol=1e-4
 
 .save v(clk) v(y) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(dp) v(dpb) v(dn) v(dnb) i(vgen)
-.tran 0.1n {tdelay+6*tclk} 0 0.5n
+* A 2 ns step limit, as in the modulator decks: reltol 1e-4 sets the steps on the edges,
+* and against a 0.5 ns limit no edge, gap or margin moved by more than 4 ps at ss.
+.tran 0.1n {tdelay+6*tclk} 0 2n
 
 .control
 run

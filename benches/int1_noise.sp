@@ -1,7 +1,7 @@
 first integrator in-band noise, estimate from .noise plus kT/C
 .param vdd=1.2
 .param tclk=195.3125n
-.param nclk=4
+.param nclk=2
 .param vin=-0.5
 .param vin0={vin}
 .param tin=1n

@@ -1,7 +1,7 @@
 ota1 open-loop gain and loop margins in the first integrator
 .param vdd=1.2
 .param tclk=195.3125n
-.param nclk=4
+.param nclk=2
 * -FS input with Y = 0 moves no charge, so the held phase 2 sits at a balanced output
 .param vin=-0.5
 .param vin0={vin}

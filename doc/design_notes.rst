@@ -265,11 +265,21 @@ Lead-in of the loop-margin and noise rigs
    join of the outputs. Both left a high-gain loop in the operating point,
    which then failed gmin and source stepping at ss 1.08 V 0 °C in ota1_ac
    and int1_settle. Every node of a rig now also has 1 TΩ to ground
-   (rshunt), without which the same point failed again. The rigs run 4 clock
+   (rshunt), without which the same point failed again. The rigs ran 4 clock
    cycles before the held phase 2, and int1_settle steps its input from
    -FS to +FS in the cycle before the measured one. The 16 rig runs at tt
    (ota1_ac, ota2_ac, int1_settle and int1_noise at four conditions) took
    926 CPU-s, against about 3,200 with the old starts.
+
+   ota1_ac, ota2_ac and int1_noise now run 2 clock cycles before the held
+   phase 2. In their 36 runs at the 12 conditions (schematic, signoff sim
+   with nclk = 2) every figure lies within 0.05 dB, degree or µVrms of the
+   4-cycle rig of the CI run of the previous design, and the output common
+   mode is -0.98 to +2.39 mV from VCMO after the 2 cycles. One ota1_ac run
+   at tt 1.32 V 85 °C took 76 CPU-s against 94 for the 4-cycle deck, both
+   run side by side. int1_settle keeps its lead-in: with the step in cycle
+   2 instead of 4, the lead-in stopped with 'Too many iterations without
+   convergence' at the stop before the fine phase, in all 12 runs.
 
 Settling step from the operating point
    The old int1_settle released the reset in the measured cycle, so the
@@ -411,3 +421,29 @@ Run time of the whole modulator
    2.64 µs. In the CI run of this design the eight whole-modulator runs
    took about 10,260 of its 13,718 CPU-s (228 CPU-minutes), so the aim of
    about 200 CPU-minutes now depends on the cost per clock.
+
+   A profile of 24 cycles of mod_dc at tt (ngspice rusage, every node
+   saved for 16 cycles): 91% of the CPU time is device evaluation, 1,342
+   Newton iterations per clock over 246 accepted and 73 rejected time
+   points. itl4 5 or 20 leaves every count unchanged, so no step is
+   rejected for Newton failure: all rejections come from the truncation
+   error. About 155 points per clock fall in the two 12 ns windows after the
+   CLK edges, one or a few for each of some 25 gate events in a row in the
+   clock generator and the comparator, and about 90 more are the 2 ns limit
+   over the quiet rest of the cycle. Other settings on the same 24 cycles,
+   against 32,217 iterations: charge tolerance (chgtol) 1e-13, 23,545;
+   1e-12, 13,786, but then the clock generator's events were crossed in
+   single steps of up to 2 ns, so that the non-overlap gaps were no longer
+   resolved; chgtol 1e-13 with a 5 ns limit stopped within the 24 cycles.
+   Full 296-cycle runs of mod_dc and mod_sine at tt stopped with 'timestep
+   too small' with chgtol 1e-13 (cycles 143 and 19) and with 1e-12 (cycles
+   49 and 71), so the charge tolerance stays at its default. bypass=1 and,
+   in the rigs, KLU or noopiter changed nothing. The breakpoint comb of the
+   held rigs was taken out as a trial: one of the 36 ota1_ac, ota2_ac and
+   int1_noise runs at the 12 conditions stopped (ota1_ac at ss 1.32 V
+   85 °C, 3 ns after a CLK fall), so the comb stays. The clkgen bench runs
+   with a 2 ns step limit instead of 0.5 ns: at the four ss conditions its
+   edges, gaps and margins moved by at most 4 ps and its current by 0.3%,
+   and it took 14% less time. Without fewer gate events per clock in the
+   clock generator and comparator, the whole modulator stays near 4 CPU-s
+   per clock.

@@ -105,7 +105,7 @@ second table, come from a review of the first cut on transistors.
      - Whole-modulator decks run 8 reset cycles and 32 lead-in cycles
        before the measured window. The block rigs start at the operating
        point that bench elements set at t = 0, and check the output common
-       mode after 4 cycles.
+       mode after 2 cycles.
      - mod_dc, mod_sine, ota1_ac, ota2_ac, int1_noise
    * - 13
      - An SNDR tone at the 20 kHz band edge puts every harmonic out of band,

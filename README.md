@@ -116,13 +116,15 @@ KLU, reltol 1e-3 and a 2 ns step limit). That is almost four times the 1 CPU-s p
 of the plan. About 300 PSP transistors are evaluated at some 250 accepted and 70 rejected
 time points per clock, with about 4.5 Newton iterations each, because the events of the
 clock generator and the comparator after each CLK edge force short steps. Looser step
-control (trtol 20, reltol 2e-3, a 5 ns step limit) let the transient stop with 'timestep
+control (trtol 20, reltol 2e-3, a 5 ns step limit, charge tolerance 1e-13) let the transient stop with 'timestep
 too small', and the trapezoidal method rang from step to step; see the design notes.
 
 The block rigs (ota1_ac, ota2_ac, int1_settle and int1_noise) start at the integrator's
-operating point and run 4 clock cycles before the held or measured phase 2, so their 48
-runs took about 2,700 CPU-s in the CI run, against 9,700 with the earlier 32-cycle lead-in
-(each the sum of the run times of single-threaded ngspice processes).
+operating point. ota1_ac, ota2_ac and int1_noise run 2 clock cycles before the held phase 2,
+and int1_settle measures the phase 2 of its fourth cycle. Their 48 runs took about 2,700
+CPU-s in the CI run of the previous design, which ran 4 cycles before the held phase 2,
+against 9,700 with the earlier 32-cycle lead-in (each the sum of the run times of
+single-threaded ngspice processes).
 `.ci/run` prints its own CPU total beside the wall time. On a clean clone of this design,
 with an empty HOME, it printed 1,808 s of wall time for `make test` on 8 cores and
 13,718 CPU-s (228 CPU-minutes) for the whole CI run, with the verdict SIGNOFF OPEN and the
