@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim test unit signoff bench census clean
+.PHONY: all sim test unit signoff bench census crossed clean
 
 all: test
 
@@ -17,6 +17,18 @@ sim:
 # stall census of the whole-modulator transient, outside CI
 census:
 	$(PYTHON) scripts/census.py --corner $(CORNER) --out build/census
+
+# each block's shortest bench at the crossed corners, outside CI
+CROSSED_BENCHES := bias_startup clkgen comparator ota1_ac ota2_ac int1_settle
+CROSSED_CORNERS := ss_bcs,ff_wcs,sf,fs
+JOBS ?= 4
+crossed:
+	@status=0; \
+	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
+	  -j $(JOBS) --at vdd=1.08 --at temp=85 --out build/crossed/low_hot || status=1; \
+	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
+	  -j $(JOBS) --at vdd=1.32 --at temp=0 --out build/crossed/high_cold || status=1; \
+	exit $$status
 
 # one bench while designing: make bench BENCH=ota1_ac CORNER=ss
 bench:

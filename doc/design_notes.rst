@@ -168,6 +168,29 @@ Operating point of the clock logic
    changes. The bench shunts every node with 1 TΩ, as the whole-modulator
    decks do.
 
+Crossed corners
+   ``make crossed`` ran bias_startup, clkgen, comparator, ota1_ac, ota2_ac
+   and int1_settle (schematic, no mismatch) at ss transistors with bcs
+   passives, ff transistors with wcs passives, and the kit's sf and fs
+   corners, each at 1.08 V 85 °C and at 1.32 V 0 °C. Every bench gave its
+   figures and met its rows at seven of the eight crossings: ota1 gain 56.8
+   to 66.6 dB, phase margin 84.5 to 87.1°, settling 13.3 to 17.7 ns,
+   booster recovery 13.0 to 22.7 ns, ota2 phase margin 91.9 to 92.5°,
+   bias current 8.5 to 13.6 µA, fastest phase edge 1.04 ns, smallest gap
+   2.04 ns, largest gap 4.43 ns, comparator offset 0.33 mV without
+   mismatch.
+
+   At fs 1.32 V 0 °C the operating point of the clock logic failed in the
+   clkgen, ota1_ac and int1_settle decks: gmin stepping, source stepping
+   and the transient fallback all ended with NaN on every clock node. The
+   clock generator alone with DC inputs still found its point by source
+   stepping. With a .nodeset of the clock logic's state for CLK low added
+   to copies of the three decks, each ran: ota1 gain 65.3 dB, phase margin
+   84.4°, settling 15.2 ns, booster recovery 19.0 ns, but P1DB fell in
+   0.968 ns, under the 1.0 ns of clkgen_edge (fast NMOS in its long-channel
+   driver on 93 fF). Both stand in the pending list until the clock
+   generator is mended.
+
 comparator
 ----------
 
