@@ -164,9 +164,10 @@ Gap over 5 ns
 Operating point of the clock logic
    The clkgen bench's operating point failed at ss for some driver sizes
    (gmin and source stepping both failed). The clock logic's operating point
-   always needs source stepping, whose outcome moves with small size
+   always needed source stepping, whose outcome moves with small size
    changes. The bench shunts every node with 1 TΩ, as the whole-modulator
-   decks do.
+   decks do, and sets the phase lines at their phase-2 levels with .nodeset
+   (see the crossed corners below).
 
 Crossed corners
    ``make crossed`` ran bias_startup, clkgen, comparator, ota1_ac, ota2_ac
@@ -184,12 +185,22 @@ Crossed corners
    clkgen, ota1_ac and int1_settle decks: gmin stepping, source stepping
    and the transient fallback all ended with NaN on every clock node. The
    clock generator alone with DC inputs still found its point by source
-   stepping. With a .nodeset of the clock logic's state for CLK low added
-   to copies of the three decks, each ran: ota1 gain 65.3 dB, phase margin
-   84.4°, settling 15.2 ns, booster recovery 19.0 ns, but P1DB fell in
-   0.968 ns, under the 1.0 ns of clkgen_edge (fast NMOS in its long-channel
-   driver on 93 fF). Both stand in the pending list until the clock
-   generator is mended.
+   stepping. Every deck with the clock generator now sets .nodeset on the
+   six phase lines at their phase-2 levels, where CLK low at t = 0 puts
+   them, and the operating point is then found by gmin stepping at every
+   crossing; at the other seven crossings no figure moved by more than
+   0.02 ns, 0.1 mV or 0.04°. At fs 1.32 V
+   0 °C the three decks then ran (ota1 gain 65.3 dB, phase margin 84.4°,
+   settling 15.2 ns, booster recovery 19.0 ns), but P1DB fell in 0.968 ns,
+   under the 1.0 ns of clkgen_edge, because the fast NMOS of its
+   long-channel driver pulled 93 fF down. That NMOS is now 0.62 µm wide
+   instead of 0.67 µm: the fastest edge at that crossing is 1.04 ns. At the
+   12 conditions of the locked corners the gaps and margins moved by at
+   most 4 ps (largest gap 4.84 ns at ss 1.08 V 85 °C), and the fastest edge
+   rose by 0.06 to 0.11 ns at the seven conditions where P1DB had been the
+   fastest line (it stays 1.04 ns at ff 1.32 V 0 °C, on another line). The
+   case is kept as the rows of
+   ``signoff/clkgen_crossed.toml``, which CI runs.
 
 comparator
 ----------
