@@ -35,7 +35,7 @@ Vbreak brk 0 pwl(0 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9
 + {tclk/2+3.8n} 0 {tclk/2+3.9n} 0 {tclk/2+4n} 0 {tclk} 0) r=0
 Rbreak brk 0 1meg
 
-.tran 0.5n {(nclk + 2)*tclk} 0 2n
+.tran 0.5n {(nclk + 1)*tclk} 0 2n
 
 .control
 save v(sump) v(sumn) v(cms) v(outp) v(outn) v(vcmo) v(otainp) v(otainn) v(cmc) i(vinjp) i(vinjn) i(vinjc)
@@ -45,7 +45,7 @@ else
   * The initial .op runs at the project's reltol of 1e-3. At 1e-4 it failed gmin and
   * source stepping at ss, 1.32 V and 0 C.
   run
-  let tend = (nclk + 2)*tclk
+  let tend = (nclk + 1)*tclk
   let tlast = time[length(time) - 1]
   if tlast < tend - 1e-9
     echo "transient stopped early, no figures"

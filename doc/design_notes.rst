@@ -309,7 +309,10 @@ Lead-in of the loop-margin and noise rigs
    phase 2. In their 36 runs at the 12 conditions (schematic, signoff sim
    with nclk = 2) every figure lies within 0.05 dB, degree or µVrms of the
    4-cycle rig of the CI run of the previous design, and the output common
-   mode is -0.98 to +2.39 mV from VCMO after the 2 cycles. One ota1_ac run
+   mode is -0.98 to +2.39 mV from VCMO after the 2 cycles. The held phase 2
+   now lasts 1.25 cycles before the settled values are read, instead of
+   2.25: in the same 36 runs every figure again lies within 0.05 of the CI
+   run, and the output common mode is -0.57 to +2.63 mV from VCMO. One ota1_ac run
    at tt 1.32 V 85 °C took 76 CPU-s against 94 for the 4-cycle deck, both
    run side by side. int1_settle keeps its lead-in: with the step in cycle
    2 instead of 4, the lead-in stopped with 'Too many iterations without

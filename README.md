@@ -108,10 +108,10 @@ on SIGNOFF FAIL or ERROR.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block (bias, clkgen, ota1, ota2, comparator) and the wiring of int1, int2 and the modulator (sdm2) |
-| benches/ | ngspice decks, one per bench of the sign-off configuration, and their shared rigs |
+| benches/ | ngspice decks, one per bench of the sign-off configuration, their shared rigs, and the crossed-corner configuration of make crossed |
 | scripts/ | measurements made outside ngspice (bitstream mean and sine fit, settling and booster recovery, noise folding) and the stall census |
 | tests/ | tests of those measurements, and their input cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the modulator and the clock generator at its crossed corner), the locked limits and the pending list |
 | doc/ | the design review and the design notes |
 
 ## Simulation cost
