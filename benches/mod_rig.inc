@@ -36,10 +36,6 @@ Cy y 0 10f
 * hundred cycles. With a 5 ns limit one mismatch sample stopped in cycle 183.
 .options klu rshunt=1e12
 
-* Start the clock logic in phase 2, where CLK low at t = 0 puts it (see the block rigs)
-.nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p1d)=0 v(xdut.p1db)={vdd} v(xdut.p2)={vdd}
-+ v(xdut.p2b)=0
-
 .control
 save v(clk) v(y) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) i(vdd)
 let tstop = ncycles*tclk + 2e-9

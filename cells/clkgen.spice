@@ -33,7 +33,7 @@ Xckc CKC s1b VDD VSS sg13g2_inv_1 ; comparator tail and reset gates plus wire
 * switches at VCMI are already off.
 XMp1dn P1D s1 VSS VSS sg13_lv_nmos w=0.41u l=1u ; 1.5 ns fall at ff on 61 fF
 XMp1dp P1D s1 VDD VDD sg13_lv_pmos w=1.89u l=1u ; 1.5 ns rise at ff on 61 fF
-XMp1dbn P1DB s1b VSS VSS sg13_lv_nmos w=0.62u l=1u ; 1.05 ns fall on 93 fF at fs, 1.32 V, 0 C, the fastest
+XMp1dbn P1DB s1b VSS VSS sg13_lv_nmos w=0.67u l=1u ; 1.5 ns fall at ff on 93 fF
 XMp1dbp P1DB s1b VDD VDD sg13_lv_pmos w=2.52u l=1u ; 1.5 ns rise at ff on 93 fF
 
 * Sense the end of phase 1 and delay it

@@ -117,6 +117,54 @@ Booster loops
    int1_settle also times each cascode gate back into a 5 mV band after the
    phase-2 slew.
 
+In-band noise of ota1
+   The in-band noise is 30.2 to 37.1 µVrms against 25 µVrms, worst at ss
+   1.08 V 85 °C. There the noise script gave 32.5 µV of flicker, 15.8 µV of
+   phase-2 white and 8.4 µV of phase-1 kT/C. ngspice's per-device noise of
+   ota1, referred to its input and integrated over 10 Hz to 20 kHz
+   (32.8 µVrms), split its power as input pair 27%, folding sinks 13%, CMFB
+   sinks 14%, NMOS boosters 23%, PMOS boosters 8% and PMOS loads 15%.
+
+   A first resizing aimed at area and at a lower gm of everything behind
+   the input pair. The input pair was 480 µm at L 0.4 µm (from 120 µm at
+   0.3 µm) in weak inversion, so its gm rose from 1.4 to 1.8 mS; the sinks
+   had four times their area at L 1 µm, the PMOS loads 7.8 times at
+   L 1.4 µm, and the NMOS boosters ran at half their current with inputs of
+   2.7 times the area. The PMOS boosters ran at twice the current with
+   inputs twice as wide, since their inputs must stay at minimum L for
+   their Vgs. The wide pair moved the phase-2 crossover to about 90 MHz
+   with a phase margin near 60°, so each output carried 1.2 pF (MIM), which
+   put the crossover at 44 to 67 MHz and also narrowed the band of the
+   white noise sampled onto Cs1. At the same condition the split was then
+   input pair 27%, folding sinks 13%, CMFB sinks 13%, NMOS boosters 33%,
+   PMOS boosters 8% and PMOS loads 7% of 14.1 µVrms, and the script gave
+   13.8 µV of flicker, 12.7 µV of phase-2 white and 8.4 µV of kT/C. The
+   ota1 supply current at tt rose from 498 to 505 µA.
+
+   In a signoff run of this design (schematic) the in-band noise was 17.1
+   to 20.5 µVrms at the 12 conditions, open-loop gain 64.0 to 72.3 dB,
+   phase margin 70.5 to 75.5°, common-mode margin 80.4 to 81.1°, booster
+   margins 56.8 to 60.7° (NMOS) and 64.7 to 80.0° (PMOS), settling 19.0 to
+   34.0 ns (worst ss 1.08 V 0 °C) and booster recovery 12.3 to 26.5 ns. The
+   whole modulator gave a sine gain of -0.21 dB, 0.733 mW, and a bitstream
+   mean of 0.242 at ss and ff and 0.242 to 0.250 in the four mismatch
+   samples, but mod_dc at tt stopped with 'timestep too small' in cycle 152.
+   Without the .nodeset of the phase lines the initial operating point of
+   mod_sine at tt failed, and with it that of the first mismatch sample of
+   mod_dc (gmin stepping, source stepping and the transient fallback). The
+   resized ota1 is therefore taken back until the whole modulator runs
+   through with it, and the row stays on the pending list (attempt 1). Its
+   flicker was still 13.8 µV against the plan's 10 µV, and the gain at
+   ±0.36 V per side was not measured again.
+
+   The noise script takes its white floor as the median density over 0.5
+   to 2 MHz. Some flicker is still there, so a little flicker is counted as
+   phase-2 white and left out of the flicker integral. A floor too high by
+   d V²/Hz moves at most d times 0.5 MHz into the sampled white part, which
+   is then divided by the OSR, and leaves out d times 20 kHz of flicker, so
+   the total moves by well under 1% while the split between the two parts
+   shifts.
+
 ota2 margin in phase 1 and reset
    With only the comparator as load, ota2 had about 20° of phase margin in
    phase 1 and in reset. Each output now carries 200 fF and the input pair
@@ -190,17 +238,17 @@ Crossed corners
    them, and the operating point is then found by gmin stepping at every
    crossing; at the other seven crossings no figure moved by more than
    0.02 ns, 0.1 mV or 0.04°. At fs 1.32 V
-   0 °C the three decks then ran (ota1 gain 65.3 dB, phase margin 84.4°,
+   0 °C the three decks then ran (with the ota1 of that time: gain 65.3 dB,
+   phase margin 84.4°,
    settling 15.2 ns, booster recovery 19.0 ns), but P1DB fell in 0.968 ns,
    under the 1.0 ns of clkgen_edge, because the fast NMOS of its
-   long-channel driver pulled 93 fF down. That NMOS is now 0.62 µm wide
-   instead of 0.67 µm: the fastest edge at that crossing is 1.04 ns. At the
-   12 conditions of the locked corners the gaps and margins moved by at
-   most 4 ps (largest gap 4.84 ns at ss 1.08 V 85 °C), and the fastest edge
-   rose by 0.06 to 0.11 ns at the seven conditions where P1DB had been the
-   fastest line (it stays 1.04 ns at ff 1.32 V 0 °C, on another line). The
-   case is kept as the rows of
-   ``signoff/clkgen_crossed.toml``, which CI runs.
+   long-channel driver pulled 93 fF down. With that NMOS at 0.62 µm instead
+   of 0.67 µm the fastest edge at that crossing was 1.04 ns, and at the 12
+   conditions of the locked corners the gaps and margins moved by at most
+   4 ps, but the whole modulator then stopped in mod_dc at tt (see the
+   stalls after changes to the modulator's cells), so the driver is back at
+   0.67 µm. The case stays as the rows of ``signoff/clkgen_crossed.toml``,
+   which CI runs, and its edge row is on the pending list.
 
 comparator
 ----------
@@ -425,6 +473,26 @@ Stalls of the whole-modulator transient
    trtol 20 as well, so the whole-modulator decks run at reltol 1e-3 with
    the default trtol, the setting under which none of the runs above
    stopped.
+
+Stalls after changes to the modulator's cells
+   The census and two CI runs saw no stop after the fixes above, but stops
+   came back after small changes. With the P1DB pull-down at 0.62 µm and the
+   phase lines set by .nodeset in the modulator decks, mod_dc at tt stopped
+   with 'timestep too small' in cycle 106, 2.04 ns after a CLK fall, while
+   mod_sine at tt ran through. With the resized ota1 as well, the signoff
+   run stopped mod_dc at tt in cycle 152, 2.1 ns after a CLK fall, and the
+   other seven whole-modulator runs went through. Both stops fall where P1
+   crosses the threshold of the inverter that senses it, about 0.3 ns
+   before CKC rises and the comparator fires; the offset bench had already
+   stopped as the comparator fired at the project's reltol. That is two
+   stops in about 2,600 cycles, against none in the 4,736 cycles of the two
+   earlier CI runs of the design before these changes. Any change to a
+   cell of the modulator moves every trajectory, and the sign-off voids a run on any 'timestep too small', so a second run in the
+   same deck cannot stand in for the first. The resized ota1, the P1DB
+   pull-down and the modulator's .nodeset were taken back, so the
+   whole-modulator decks are again exactly those of the last CI run. A
+   change to any cell of the modulator needs a transient that does not
+   stop first.
 
 Run time of the whole modulator
    The whole modulator (about 300 PSP transistors, with the kit cells of the

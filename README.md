@@ -94,9 +94,9 @@ how many runs reach their end, where the others stopped and the CPU time per clo
 `make crossed` runs each block's shortest bench (bias_startup, clkgen, comparator, ota1_ac,
 ota2_ac, int1_settle) outside CI at the crossed corners of `benches/crossed.toml`: slow
 transistors with fast passives, fast transistors with slow passives, and the kit's sf and
-fs corners, each at 1.08 V and 85 °C and at 1.32 V and 0 °C. The one crossing that needed a
-repair, fs at 1.32 V and 0 °C, is kept in CI as the clock generator rows of
-`signoff/clkgen_crossed.toml`.
+fs corners, each at 1.08 V and 85 °C and at 1.32 V and 0 °C. The one crossing that failed,
+fs at 1.32 V and 0 °C, is kept in CI as the clock generator rows of
+`signoff/clkgen_crossed.toml`; its edge row is still missed and stands in the pending list.
 `signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the list in `signoff/pending`, which `.ci/run` prints, so
 the design is not signed off while that list holds a row. `.ci/run` installs what it
