@@ -233,7 +233,7 @@ Crossed corners
    clkgen, ota1_ac and int1_settle decks: gmin stepping, source stepping
    and the transient fallback all ended with NaN on every clock node. The
    clock generator alone with DC inputs still found its point by source
-   stepping. Every deck with the clock generator now sets .nodeset on the
+   stepping. The block rigs and the clkgen bench now set .nodeset on the
    six phase lines at their phase-2 levels, where CLK low at t = 0 puts
    them, and the operating point is then found by gmin stepping at every
    crossing; at the other seven crossings no figure moved by more than
