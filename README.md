@@ -122,8 +122,9 @@ KLU, reltol 1e-3 and a 2 ns step limit). That is almost four times the 1 CPU-s p
 of the plan. About 300 PSP transistors are evaluated at some 250 accepted and 70 rejected
 time points per clock, with about 4.5 Newton iterations each, because the events of the
 clock generator and the comparator after each CLK edge force short steps. Looser step
-control (trtol 20, reltol 2e-3, a 5 ns step limit, charge tolerance 1e-13) let the transient stop with 'timestep
-too small', and the trapezoidal method rang from step to step; see the design notes.
+control (trtol 20, reltol 2e-3, a 5 ns step limit, a charge tolerance of 1e-13) let the
+transient stop with 'timestep too small', and the trapezoidal method rang from step to
+step; see the design notes.
 
 The block rigs (ota1_ac, ota2_ac, int1_settle and int1_noise) start at the integrator's
 operating point. ota1_ac, ota2_ac and int1_noise run 2 clock cycles before the held phase 2,
@@ -132,9 +133,12 @@ CPU-s in the CI run of the previous design, which ran 4 cycles before the held p
 against 9,700 with the earlier 32-cycle lead-in (each the sum of the run times of
 single-threaded ngspice processes).
 `.ci/run` prints its own CPU total beside the wall time. On a clean clone of this design,
-with an empty HOME, it printed 1,808 s of wall time for `make test` on 8 cores and
-13,718 CPU-s (228 CPU-minutes) for the whole CI run, with the verdict SIGNOFF OPEN and the
-figures of the table above. The eight whole-modulator runs (2,368 clocks) took about
-10,260 of those CPU-s, 1,280 each while eight runs shared the eight cores. That is over the
-aim of about 200 CPU-minutes, and on a machine with only 2 cores CI would take close to
-its 120-minute limit.
+with an empty HOME, it printed 1,875 s of wall time for `make test` on 8 cores and
+14,343 CPU-s (239 CPU-minutes) for the whole CI run, with the verdict SIGNOFF OPEN for both
+configurations and the figures of the tables above. The eight whole-modulator runs (2,368
+clocks) took about 11,290 of those CPU-s, 1,410 each while eight runs shared the eight
+cores. Their decks and cells are the same as in the previous CI run, which took 10,260 CPU-s
+for them, so this machine ran about 10% slower. The held rigs (ota1_ac, ota2_ac and
+int1_noise) took 1,530 CPU-s against 1,950, and the clkgen bench 420 against 460, in spite
+of that. CI is over the aim of about 200 CPU-minutes, and on a machine with only 2 cores it
+would take close to its 120-minute limit.
