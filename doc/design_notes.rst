@@ -120,9 +120,9 @@ Booster loops
 In-band noise of ota1
    The in-band noise is 30.2 to 37.1 µVrms against 25 µVrms, worst at ss
    1.08 V 85 °C. There the noise script gave 32.5 µV of flicker, 15.8 µV of
-   phase-2 white and 8.4 µV of phase-1 kT/C. ngspice's per-device noise of
-   ota1, referred to its input and integrated over 10 Hz to 20 kHz
-   (32.8 µVrms), split its power as input pair 27%, folding sinks 13%, CMFB
+   phase-2 white and 8.4 µV of phase-1 kT/C. A scratch run of ngspice's
+   per-device noise of ota1, referred to its input and integrated over
+   10 Hz to 20 kHz (32.8 µVrms), split its power as input pair 27%, folding sinks 13%, CMFB
    sinks 14%, NMOS boosters 23%, PMOS boosters 8% and PMOS loads 15%.
 
    A first resizing aimed at area and at a lower gm of everything behind
@@ -237,10 +237,9 @@ Crossed corners
    six phase lines at their phase-2 levels, where CLK low at t = 0 puts
    them, and the operating point is then found by gmin stepping at every
    crossing; at the other seven crossings no figure moved by more than
-   0.02 ns, 0.1 mV or 0.04°. At fs 1.32 V
-   0 °C the three decks then ran (with the ota1 of that time: gain 65.3 dB,
-   phase margin 84.4°,
-   settling 15.2 ns, booster recovery 19.0 ns), but P1DB fell in 0.968 ns,
+   0.02 ns, 0.1 mV or 0.04°. At fs 1.32 V 0 °C the three decks then ran
+   (with the ota1 of that time: gain 65.3 dB, phase margin 84.4°, settling
+   15.2 ns, booster recovery 19.0 ns), but P1DB fell in 0.968 ns,
    under the 1.0 ns of clkgen_edge, because the fast NMOS of its
    long-channel driver pulled 93 fF down. With that NMOS at 0.62 µm instead
    of 0.67 µm the fastest edge at that crossing was 1.04 ns, and at the 12
@@ -360,9 +359,9 @@ Lead-in of the loop-margin and noise rigs
    mode is -0.98 to +2.39 mV from VCMO after the 2 cycles. The held phase 2
    now lasts 1.25 cycles before the settled values are read, instead of
    2.25: in the same 36 runs every figure again lies within 0.05 of the CI
-   run, and the output common mode is -0.57 to +2.63 mV from VCMO. One ota1_ac run
-   at tt 1.32 V 85 °C took 76 CPU-s against 94 for the 4-cycle deck, both
-   run side by side. int1_settle keeps its lead-in: with the step in cycle
+   run, and the output common mode is -0.57 to +2.63 mV from VCMO. One
+   ota1_ac run at tt 1.32 V 85 °C took 76 CPU-s against 94 for the 4-cycle
+   deck, both run side by side. int1_settle keeps its lead-in: with the step in cycle
    2 instead of 4, the lead-in stopped with 'Too many iterations without
    convergence' at the stop before the fine phase, in all 12 runs.
 
@@ -487,8 +486,9 @@ Stalls after changes to the modulator's cells
    stopped as the comparator fired at the project's reltol. That is two
    stops in about 2,600 cycles, against none in the 4,736 cycles of the two
    earlier CI runs of the design before these changes. Any change to a
-   cell of the modulator moves every trajectory, and the sign-off voids a run on any 'timestep too small', so a second run in the
-   same deck cannot stand in for the first. The resized ota1, the P1DB
+   cell of the modulator moves every trajectory, and the sign-off voids a
+   run on any 'timestep too small', so a second run in the same deck
+   cannot stand in for the first. The resized ota1, the P1DB
    pull-down and the modulator's .nodeset were taken back, so the
    whole-modulator decks are again exactly those of the last CI run. A
    change to any cell of the modulator needs a transient that does not
