@@ -480,10 +480,15 @@ Stalls after changes to the modulator's cells
    with 'timestep too small' in cycle 106, 2.04 ns after a CLK fall, while
    mod_sine at tt ran through. With the resized ota1 as well, the signoff
    run stopped mod_dc at tt in cycle 152, 2.1 ns after a CLK fall, and the
-   other seven whole-modulator runs went through. Both stops fall where P1
-   crosses the threshold of the inverter that senses it, about 0.3 ns
-   before CKC rises and the comparator fires; the offset bench had already
-   stopped as the comparator fired at the project's reltol. That is two
+   other seven whole-modulator runs went through. Both stops were run
+   again with every node saved and came at the same time points. In both,
+   the last accepted point has P1 at 0.34 V on its falling edge and s1, the
+   output of the inverter that senses P1, at 0.62 and 0.67 V after a step
+   of 179 and 288 ps that moved it by 0.34 and 0.50 V, while CKC is still
+   low and the comparator still precharged. The step that never converged
+   starts there, in the middle of that inverter's edge and just before CKC
+   rises; the offset bench had already stopped as the comparator fired at
+   the project's reltol. That is two
    stops in about 2,600 cycles, against none in the 4,736 cycles of the two
    earlier CI runs of the design before these changes. Any change to a
    cell of the modulator moves every trajectory, and the sign-off voids a
