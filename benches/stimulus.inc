@@ -9,10 +9,7 @@ Vdd vdd 0 {vdd}
 * fails gmin and source stepping at ss, 1.08 V and 0 C
 .options rshunt=1e12
 
-* Start the clock logic in phase 2, where CLK low at t = 0 puts it
-* Without this the operating point of the clock logic failed gmin stepping, source
-* stepping and the transient fallback (NaN) at fs, 1.32 V, 0 C.
-.nodeset v(p1)=0 v(p1b)={vdd} v(p1d)=0 v(p1db)={vdd} v(p2)={vdd} v(p2b)=0
+.include benches/clock_start.inc
 
 * clock: nclk cycles, then held low (phase 2) until the deck's Vforce raises it
 Vpulse pulse 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
