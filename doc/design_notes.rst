@@ -121,9 +121,10 @@ In-band noise of ota1
    The in-band noise is 30.2 to 37.1 µVrms against 25 µVrms, worst at ss
    1.08 V 85 °C. There the noise script gave 32.5 µV of flicker, 15.8 µV of
    phase-2 white and 8.4 µV of phase-1 kT/C. A scratch run of ngspice's
-   per-device noise of ota1, referred to its input and integrated over
-   10 Hz to 20 kHz (32.8 µVrms), split its power as input pair 27%, folding sinks 13%, CMFB
-   sinks 14%, NMOS boosters 23%, PMOS boosters 8% and PMOS loads 15%.
+   per-device noise of ota1 (schematic), referred to its input and
+   integrated over 10 Hz to 20 kHz (32.8 µVrms), split its power as input
+   pair 27%, folding sinks 13%, CMFB sinks 14%, NMOS boosters 23%, PMOS
+   boosters 8% and PMOS loads 15%.
 
    A first resizing aimed at area and at a lower gm of everything behind
    the input pair. The input pair was 480 µm at L 0.4 µm (from 120 µm at
@@ -141,7 +142,8 @@ In-band noise of ota1
    13.8 µV of flicker, 12.7 µV of phase-2 white and 8.4 µV of kT/C. The
    ota1 supply current at tt rose from 498 to 505 µA.
 
-   In a signoff run of this design (schematic) the in-band noise was 17.1
+   In a signoff run of the whole configuration with this ota1 (schematic,
+   outside CI, on the working tree of 2026-12-20) the in-band noise was 17.1
    to 20.5 µVrms at the 12 conditions, open-loop gain 64.0 to 72.3 dB,
    phase margin 70.5 to 75.5°, common-mode margin 80.4 to 81.1°, booster
    margins 56.8 to 60.7° (NMOS) and 64.7 to 80.0° (PMOS), settling 19.0 to
@@ -238,9 +240,9 @@ Crossed corners
    them, and the operating point is then found by gmin stepping at every
    crossing; at the other seven crossings no figure moved by more than
    0.02 ns, 0.1 mV or 0.04°. At fs 1.32 V 0 °C the three decks then ran
-   (with the ota1 of that time: gain 65.3 dB, phase margin 84.4°, settling
-   15.2 ns, booster recovery 19.0 ns), but P1DB fell in 0.968 ns,
-   under the 1.0 ns of clkgen_edge, because the fast NMOS of its
+   (gain 65.3 dB, phase margin 84.4°, settling 15.2 ns, booster recovery
+   19.0 ns), but P1DB fell in 0.968 ns, under the 1.0 ns of clkgen_edge,
+   because the fast NMOS of its
    long-channel driver pulled 93 fF down. With that NMOS at 0.62 µm instead
    of 0.67 µm the fastest edge at that crossing was 1.04 ns, and at the 12
    conditions of the locked corners the gaps and margins moved by at most
@@ -361,9 +363,10 @@ Lead-in of the loop-margin and noise rigs
    2.25: in the same 36 runs every figure again lies within 0.05 of the CI
    run, and the output common mode is -0.57 to +2.63 mV from VCMO. One
    ota1_ac run at tt 1.32 V 85 °C took 76 CPU-s against 94 for the 4-cycle
-   deck, both run side by side. int1_settle keeps its lead-in: with the step in cycle
-   2 instead of 4, the lead-in stopped with 'Too many iterations without
-   convergence' at the stop before the fine phase, in all 12 runs.
+   deck, both run side by side. int1_settle keeps its lead-in: with the
+   step in cycle 2 instead of 4, the lead-in stopped with 'Too many
+   iterations without convergence' at the stop before the fine phase, in
+   all 12 runs.
 
 Settling step from the operating point
    The old int1_settle released the reset in the measured cycle, so the
@@ -488,16 +491,15 @@ Stalls after changes to the modulator's cells
    low and the comparator still precharged. The step that never converged
    starts there, in the middle of that inverter's edge and just before CKC
    rises; the offset bench had already stopped as the comparator fired at
-   the project's reltol. That is two
-   stops in about 2,600 cycles, against none in the 4,736 cycles of the two
-   earlier CI runs of the design before these changes. Any change to a
-   cell of the modulator moves every trajectory, and the sign-off voids a
-   run on any 'timestep too small', so a second run in the same deck
-   cannot stand in for the first. The resized ota1, the P1DB
-   pull-down and the modulator's .nodeset were taken back, so the
-   whole-modulator decks are again exactly those of the last CI run. A
-   change to any cell of the modulator needs a transient that does not
-   stop first.
+   the project's reltol. That is two stops in about 2,600 cycles, against
+   none in the 4,736 cycles of the two earlier CI runs of the design before
+   these changes. Any change to a cell of the modulator moves every
+   trajectory, and the sign-off voids a run on any 'timestep too small', so
+   a second run in the same deck cannot stand in for the first. The resized
+   ota1, the P1DB pull-down and the modulator's .nodeset were taken back, so
+   the whole-modulator decks are again exactly those of the last CI run. A
+   change to any cell of the modulator needs a transient that does not stop
+   first.
 
 Run time of the whole modulator
    The whole modulator (about 300 PSP transistors, with the kit cells of the
@@ -518,44 +520,44 @@ Run time of the whole modulator
    (60,408), since most steps fall in the 10 ns after each CLK edge. The
    census ran through with it at tt, ss and ff (2.8 to 3.8 CPU-s per clock
    with eight runs sharing eight cores), but in the next CI run the second
-   mismatch sample of mod_dc stopped with 'timestep too small' in cycle
-   183, 2.2 ns after the CLK fall, and did so again when rerun alone. With
-   the 2 ns limit the same sample runs through, so the limit stays at
-   2 ns. trtol
-   10 saved 18% but was not taken, because trtol 20 stalled. The
-   trapezoidal method saved 29% but rang from step to step (every step of
-   v1 in the quiet part of phase 1 changed sign). 30 fF on each of 22
-   internal nets of the clock generator, to soften the kit gates' edges,
-   cost 3% more iterations and 20% more steps. maxord 3, newtrunc, itl4 30
-   and vntol 1e-5 or 1e-4 changed nothing, and abstol 1e-10 stalled at
-   2.64 µs. In the CI run of this design the eight whole-modulator runs
-   took about 10,260 of its 13,718 CPU-s (228 CPU-minutes), so the aim of
-   about 200 CPU-minutes now depends on the cost per clock.
+   mismatch sample of mod_dc stopped with 'timestep too small' in cycle 183,
+   2.2 ns after the CLK fall, and did so again when rerun alone. With the
+   2 ns limit the same sample runs through, so the limit stays at 2 ns. trtol
+   10 saved 18% but was not taken, because trtol 20 stalled. The trapezoidal
+   method saved 29% but rang from step to step (every step of v1 in the
+   quiet part of phase 1 changed sign). 30 fF on each of 22 internal nets of
+   the clock generator, to soften the kit gates' edges, cost 3% more
+   iterations and 20% more steps. maxord 3, newtrunc, itl4 30 and vntol 1e-5
+   or 1e-4 changed nothing, and abstol 1e-10 stalled at 2.64 µs. In the CI
+   run of the design before the rig changes below, the eight whole-modulator
+   runs took about 10,260 of its 13,718 CPU-s (228 CPU-minutes), so the aim
+   of about 200 CPU-minutes now depends on the cost per clock.
 
-   A profile of 24 cycles of mod_dc at tt (ngspice rusage, every node
-   saved for 16 cycles): 91% of the CPU time is device evaluation, 1,342
-   Newton iterations per clock over 246 accepted and 73 rejected time
-   points. itl4 5 or 20 leaves every count unchanged, so no step is
-   rejected for Newton failure: all rejections come from the truncation
-   error. About 155 points per clock fall in the two 12 ns windows after the
-   CLK edges, one or a few for each of some 25 gate events in a row in the
-   clock generator and the comparator, and about 90 more are the 2 ns limit
-   over the quiet rest of the cycle. Other settings on the same 24 cycles,
-   against 32,217 iterations: charge tolerance (chgtol) 1e-13, 23,545;
-   1e-12, 13,786, but then the clock generator's events were crossed in
-   single steps of up to 2 ns, so that the non-overlap gaps were no longer
-   resolved; chgtol 1e-13 with a 5 ns limit stopped within the 24 cycles.
-   Full 296-cycle runs of mod_dc and mod_sine at tt stopped with 'timestep
-   too small' with chgtol 1e-13 (cycles 143 and 19) and with 1e-12 (cycles
-   49 and 71), so the charge tolerance stays at its default. bypass=1 and,
-   in the rigs, KLU or noopiter changed nothing. The breakpoint comb of the
-   held rigs was taken out as a trial: one of the 36 ota1_ac, ota2_ac and
-   int1_noise runs at the 12 conditions stopped (ota1_ac at ss 1.32 V
-   85 °C, 3 ns after a CLK fall), so the comb stays. The clkgen bench runs
-   with a 2 ns step limit instead of 0.5 ns: at the four ss conditions its
-   edges, gaps and margins moved by at most 4 ps and its current by 0.3%,
-   and it took 14% less time. Without fewer gate events per clock in the
-   clock generator and comparator, the whole modulator stays near 4 CPU-s
-   per clock. In the CI run with these rigs (same whole-modulator decks) the
-   eight whole-modulator runs took 11,290 CPU-s, 10% more than before on
-   the same decks, and the CI run 14,343 CPU-s in all.
+   A profile of 24 cycles of mod_dc at tt (schematic, scratch decks, ngspice
+   rusage, every node saved for 16 cycles): 91% of the CPU time is device
+   evaluation, 1,342 Newton iterations per clock over 246 accepted and 73
+   rejected time points. itl4 5 or 20 leaves every count unchanged, so no
+   step is rejected for Newton failure: all rejections come from the
+   truncation error. About 155 points per clock fall in the two 12 ns
+   windows after the CLK edges, one or a few for each of some 25 gate events
+   in a row in the clock generator and the comparator, and about 90 more are
+   the 2 ns limit over the quiet rest of the cycle. Other settings on the
+   same 24 cycles, against 32,217 iterations: charge tolerance (chgtol)
+   1e-13, 23,545; 1e-12, 13,786, but then the clock generator's events were
+   crossed in single steps of up to 2 ns, so that the non-overlap gaps were
+   no longer resolved; chgtol 1e-13 with a 5 ns limit stopped within the 24
+   cycles. Full 296-cycle runs of mod_dc and mod_sine at tt stopped with
+   'timestep too small' with chgtol 1e-13 (cycles 143 and 19) and with 1e-12
+   (cycles 49 and 71), so the charge tolerance stays at its default.
+   bypass=1 and, in the rigs, KLU or noopiter changed nothing. The
+   breakpoint comb of the held rigs was taken out as a trial: one of the 36
+   ota1_ac, ota2_ac and int1_noise runs at the 12 conditions stopped
+   (ota1_ac at ss 1.32 V 85 °C, 3 ns after a CLK fall), so the comb stays.
+   The clkgen bench runs with a 2 ns step limit instead of 0.5 ns: at the
+   four ss conditions its edges, gaps and margins moved by at most 4 ps and
+   its current by 0.3%, and it took 14% less time. Without fewer gate events
+   per clock in the clock generator and comparator, the whole modulator
+   stays near 4 CPU-s per clock. In the CI run with these rigs (same
+   whole-modulator decks) the eight whole-modulator runs took 11,290 CPU-s,
+   10% more than before on the same decks, and the CI run 14,343 CPU-s in
+   all.

@@ -52,6 +52,8 @@ The project adds rows of its own for the clock generator and the booster loops:
 | ota1 NMOS- and PMOS-cascode booster loop margins | ≥ 45° | 63.2 to 65.5° and 83.6 to 98.2° at 12 | met |
 | ota2 NMOS-cascode booster loop margin | ≥ 45° | 61.3 to 64.9° at 12 | met |
 | ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 8.4 to 25.4 ns at 12 | met |
+| fastest phase edge at fs, 1.32 V, 0 °C (`signoff/clkgen_crossed.toml`) | ≥ 1.0 ns | 0.968 ns (P1DB falling) | missed |
+| phase overlap margin and smallest gap at fs, 1.32 V, 0 °C | ≥ 0.5 ns, ≥ 1.5 ns | 1.38 ns, 2.21 ns | met |
 
 The booster loops have 9.2 to 25.6 dB of loop gain at 100 kHz in ota1.
 
@@ -128,10 +130,9 @@ step; see the design notes.
 
 The block rigs (ota1_ac, ota2_ac, int1_settle and int1_noise) start at the integrator's
 operating point. ota1_ac, ota2_ac and int1_noise run 2 clock cycles before the held phase 2,
-and int1_settle measures the phase 2 of its fourth cycle. Their 48 runs took about 2,700
-CPU-s in the CI run of the previous design, which ran 4 cycles before the held phase 2,
-against 9,700 with the earlier 32-cycle lead-in (each the sum of the run times of
-single-threaded ngspice processes).
+and int1_settle measures the phase 2 of its fourth cycle. Their 48 runs took about 2,380
+CPU-s in the CI run below, against 9,700 with the earlier 32-cycle lead-in (each the sum
+of the run times of single-threaded ngspice processes).
 `.ci/run` prints its own CPU total beside the wall time. On a clean clone of this design,
 with an empty HOME, it printed 1,875 s of wall time for `make test` on 8 cores and
 14,343 CPU-s (239 CPU-minutes) for the whole CI run, with the verdict SIGNOFF OPEN for both
