@@ -130,16 +130,16 @@ step; see the design notes.
 
 The block rigs (ota1_ac, ota2_ac, int1_settle and int1_noise) start at the integrator's
 operating point. ota1_ac, ota2_ac and int1_noise run 2 clock cycles before the held phase 2,
-and int1_settle measures the phase 2 of its fourth cycle. Their 48 runs took about 2,380
+and int1_settle measures the phase 2 of its fourth cycle. Their 48 runs took about 2,520
 CPU-s in the CI run below, against 9,700 with the earlier 32-cycle lead-in (each the sum
 of the run times of single-threaded ngspice processes).
 `.ci/run` prints its own CPU total beside the wall time. On a clean clone of this design,
-with an empty HOME, it printed 1,875 s of wall time for `make test` on 8 cores and
-14,343 CPU-s (239 CPU-minutes) for the whole CI run, with the verdict SIGNOFF OPEN for both
+with an empty HOME, it printed 1,789 s of wall time for `make test` on 8 cores and
+13,396 CPU-s (223 CPU-minutes) for the whole CI run, with the verdict SIGNOFF OPEN for both
 configurations and the figures of the tables above. The eight whole-modulator runs (2,368
-clocks) took about 11,290 of those CPU-s, 1,410 each while eight runs shared the eight
-cores. Their decks and cells are the same as in the previous CI run, which took 10,260 CPU-s
-for them, so this machine ran about 10% slower. The held rigs (ota1_ac, ota2_ac and
-int1_noise) took 1,530 CPU-s against 1,950, and the clkgen bench 420 against 460, in spite
-of that. CI is over the aim of about 200 CPU-minutes, and on a machine with only 2 cores it
-would take close to its 120-minute limit.
+clocks) took about 10,160 of those CPU-s, 1,270 each while eight runs shared the eight
+cores. The same decks took 10,260 and 11,290 CPU-s in the two CI runs before, so run times
+on this machine vary by about 10% from run to run, as much as the held rigs gained (1,780
+CPU-s for ota1_ac, ota2_ac and int1_noise, against 1,950 with 4 cycles). CI is over the aim
+of about 200 CPU-minutes, and on a machine with only 2 cores it would take close to its
+120-minute limit.
