@@ -557,7 +557,7 @@ Run time of the whole modulator
    four ss conditions its edges, gaps and margins moved by at most 4 ps and
    its current by 0.3%, and it took 14% less time. Without fewer gate events
    per clock in the clock generator and comparator, the whole modulator
-   stays near 4 CPU-s per clock. In the CI run with these rigs (same
-   whole-modulator decks) the eight whole-modulator runs took 11,290 CPU-s,
-   10% more than before on the same decks, and the CI run 14,343 CPU-s in
-   all.
+   stays near 4 CPU-s per clock. In the two CI runs with these rigs (same
+   whole-modulator decks) the eight whole-modulator runs took 11,290 and
+   10,160 CPU-s and the whole CI runs 14,343 and 13,396 CPU-s, so run times
+   vary by about 10% from run to run on this machine.
