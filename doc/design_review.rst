@@ -190,3 +190,97 @@ noise were measured in scratch runs at tt.
      - RST clears the latch through a third input of its clearing gate, and
        no cell carries an initial condition.
      - mod_dc, mod_sine, comparator
+
+Review of the corners work
+--------------------------
+
+The design of the corners work was read as netlists and waveforms and measured
+in scratch runs on the schematic: a DC sweep of ota1's gain against output
+swing at the 12 conditions, the ideal loop run with that gain curve in the
+first integrator, a fit of the transistor loop's v1 steps against the
+difference equation, and whole-modulator runs with a breakpoint comb, backward
+Euler and a powered-down start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 1.08 V and 85 °C ota1 kept only 33.9 dB (ff), 37.3 dB (tt) and
+       40.9 dB (ss) of open-loop gain at ±0.34 V per side, the v1 peak of a
+       −6 dBFS input. With that curve in the first integrator the ideal
+       loop gives about 76 dB at ff, and with 37.1 µVrms of in-band noise
+       the SNDR at −6 dBFS could not reach 74 dB at the worst corner.
+     - high
+     - ota1 keeps 42 dB or more at ±0.34 V per side at every condition,
+       as a row of the project from a static sweep.
+     - ota1_swing (edge_gain_db) at 12 conditions, and later the model's
+       SNDR at four conditions per corner
+   * - R2
+     - Any change to a modulator cell moves every trajectory of the whole
+       transient. The first ota1 resized for noise stopped mod_dc at tt in
+       cycle 152 with 'timestep too small' and was taken back.
+     - high
+     - Bench breakpoints every 0.5 ns through the 16 ns after each CLK
+       edge in the whole-modulator decks, and the stall census after every
+       change to a modulator cell, with its counts recorded.
+     - ``make census`` and every whole-modulator run of the sign-off
+   * - R3
+     - The operating point of the whole modulator at t = 0 failed for one of
+       eight DC inputs 0.1 mV apart (singular matrix in the clock logic).
+     - medium
+     - The whole-modulator decks solve no operating point. Every node starts
+       at 0 V, the supply, references and input ramp up in 0.5 µs, the clock
+       starts at cycle 3 and RST is held to cycle 12, so the bias start-up,
+       RST and the CMFB bring the circuit up.
+     - ``make census``, which counts failed starts, and every
+       whole-modulator run
+   * - R4
+     - With everything of the specification in CI the run would take 200 to
+       330 CPU-minutes, which a 2-core machine cannot finish in 120 minutes.
+       Step control does not help, and about 130 of some 330 transistors are
+       the clock generator's.
+     - high
+     - A clock generator of custom long-channel gates with fewer events per
+       CLK edge, and ``make test`` within 150 CPU-minutes.
+     - The CPU total that ``.ci/run`` prints, and the Newton iterations per
+       clock in the README
+   * - R5
+     - The gain and margin measurement had no working known-answer test. The
+       inverted-amplifier test passed only because the rig's operating point
+       failed.
+     - low
+     - A test amplifier that the rig can bias, with a gain and margin known
+       from its elements.
+     - tests of the loop-margin measurement
+   * - R6
+     - A 12 ns comb ends before the DAC step and int1's first response at ss
+       (about 14 ns after the edge), and a census of DC inputs alone never
+       runs the sine deck.
+     - high
+     - The comb runs through 16 ns, and the census runs full-length mod_dc
+       and mod_sine at tt, ss and ff.
+     - ``make census``
+   * - R7
+     - The DAC selects opened before P2 at the end of phase 2, so their
+       Y-dependent channel charge went into Ci1 and the DAC weight read 2.0%
+       above 0.25 V at tt.
+     - medium
+     - P2 opens before the DAC selects, and the model will take each
+       integrator's input and DAC weights from a block simulation at its
+       corner.
+     - The clkgen bench (p2_lead_ns), and the lockstep fit that mod_sine
+       prints (dac_weight_v)
+   * - R8
+     - With the clock starting at cycle 3, a 296-cycle run holds 294 rising
+       edges where the modulator script needs 297, so every whole-modulator
+       row would go unmeasured.
+     - medium
+     - The whole-modulator decks run 299 cycles, the window starts at cycle
+       43 and the power window covers the same 256 cycles.
+     - mod_dc, mod_sine
