@@ -11,8 +11,12 @@ class MeasureError(Exception):
     """A measurement that cannot give a trustworthy figure."""
 
 
-def read_wrdata(path, columns):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, columns, either_way=False):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The scale must rise, or with either_way it may instead fall throughout, as in
+    a DC sweep with a negative step.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"missing data file {path}")
     with open(path) as handle:
@@ -38,7 +42,8 @@ def read_wrdata(path, columns):
     if missing:
         raise MeasureError(f"{path}: columns {missing} not found in {header}")
     scale = data[:, 0]
-    if np.any(np.diff(scale) < 0):
+    step = np.diff(scale)
+    if np.any(step < 0) and not (either_way and np.all(step < 0)):
         raise MeasureError(f"{path}: scale is not monotonic")
     return scale, {name: table[name.lower()] for name in columns}
 

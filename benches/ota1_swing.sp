@@ -1,0 +1,77 @@
+ota1 open-loop gain against output swing, static
+.param vdd=1.2
+.include cells/ota1.spice
+
+Vdd vdd 0 {vdd}
+Vddota vdd vddota dc 0
+
+* bias block, its second output loaded by the IBIAS diode of ota2
+Xbias vdd 0 ib1 ib2 vcmo vcmi bias
+Xload2 ib2 ib2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+
+* phase-2 state, 50 ohm per phase line
+Vp2 p2s 0 dc {vdd}
+Rp2 p2s p2 50
+Vp2b p2bs 0 dc 0
+Rp2b p2bs p2b 50
+Vp1 p1s 0 dc 0
+Rp1 p1s p1 50
+Vp1b p1bs 0 dc {vdd}
+Rp1b p1bs p1b 50
+
+* differential input about VCMI, swept by Vdiff
+Vdiff diff 0 dc 0
+Binp inp 0 v = v(vcmi) + v(diff)/2
+Binn inn 0 v = v(vcmi) - v(diff)/2
+
+* Each loop-break pair is joined as int1 joins it. The CMFB sense node has only
+* capacitors at DC, so the bench drives the joined sense and control node. It
+* holds the output common mode at VCMO with a gain of 300 from the sink reference.
+Xota vddota 0 inp inn outp outn cmc cmc boostnp boostnp boostnn boostnn boostpp boostpp
++ boostpn boostpn vcmo ib1 p1 p1b p2 p2b ota1
+Bcm cmc 0 v = max(0, min(v(vdd), v(xota.vbn) + 300*((v(outp) + v(outn))/2 - v(vcmo))))
+
+* phase-2 load
+* In phase 2 v1 drives Ci1 into the summing nodes, the CMFB capacitors and the
+* open sampling switches of int2. Only the off switches carry current at DC: the
+* reset switch of int1 (to the summing node at VCMI) and the v1 sampling gates of
+* int2, whose far side sits on its DAC reference.
+XMRP vcmi 0 outp 0 sg13_lv_nmos w=2u l=0.13u
+XMRN vcmi 0 outn 0 sg13_lv_nmos w=2u l=0.13u
+Vrefp refp 0 dc 0.85
+XMS2P outp 0 refp 0 sg13_lv_nmos w=2u l=0.3u
+XMS2PP outp vdd refp vdd sg13_lv_pmos w=4u l=0.3u
+XMS2N outn 0 refp 0 sg13_lv_nmos w=2u l=0.3u
+XMS2NP outn vdd refp vdd sg13_lv_pmos w=4u l=0.3u
+Cl_outp outp 0 8f
+Cl_outn outn 0 8f
+
+.control
+save v(diff) v(outp) v(outn) v(vcmo) i(vddota)
+
+* zero input
+op
+let vos = v(outp) - v(outn)
+let cmerr = 1e3*((v(outp) + v(outn))/2 - v(vcmo))
+let iota = 1e6*abs(i(vddota))
+echo "output at zero input: $&vos V differential, common mode $&cmerr mV from VCMO"
+echo "ota1_current_ua = $&iota"
+
+* transfer curve, one half at a time
+* Each half starts from zero input, because an operating point solved with the
+* output against a rail can settle on a state with both outputs low. The step is
+* 4 uV so that the zero-output gain has points to fit.
+set wr_singlescale
+set wr_vecnames
+dc vdiff 0 30m 4u
+let cm = 1e3*((v(outp) + v(outn))/2 - v(vcmo))
+let cmmax = vecmax(abs(cm))
+echo "largest output common-mode error, positive half: $&cmmax mV"
+wrdata ota1_swing_pos.txt v(outp) v(outn) cm
+dc vdiff 0 -30m -4u
+let cm = 1e3*((v(outp) + v(outn))/2 - v(vcmo))
+let cmmax = vecmax(abs(cm))
+echo "largest output common-mode error, negative half: $&cmmax mV"
+wrdata ota1_swing_neg.txt v(outp) v(outn) cm
+.endc
+.end

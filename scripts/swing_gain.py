@@ -1,0 +1,93 @@
+"""Open-loop gain of ota1 against output swing, from a static transfer curve."""
+
+import argparse
+import math
+import os
+
+import numpy as np
+
+import waveform as wave
+
+EDGE = 0.68
+WINDOW = 0.02
+MIN_POINTS = 5
+
+
+def incremental_gain(vin, vout, target):
+    """Slope d(vout)/d(vin) where the curve passes vout = target.
+
+    A parabola is fitted to the points within WINDOW of the target output, so
+    the slope does not hang on one step of the sweep.
+    """
+    near = np.abs(vout - target) <= WINDOW
+    if near.sum() < MIN_POINTS:
+        raise wave.MeasureError(f"fewer than {MIN_POINTS} points within {WINDOW} V of {target:+g} V")
+    index = np.nonzero(near)[0]
+    if np.any(np.diff(index) != 1):
+        raise wave.MeasureError(f"the curve passes {target:+g} V more than once")
+    x = vin[index]
+    y = vout[index]
+    centre = x.mean()
+    scale = max(np.ptp(x), 1e-12)
+    curve = np.polyfit((x - centre) / scale, y, 2)
+    roots = np.roots(curve - np.array([0.0, 0.0, target]))
+    roots = roots[np.isreal(roots)].real
+    roots = roots[np.abs(roots) <= 0.75]
+    if roots.size != 1:
+        raise wave.MeasureError(f"no single crossing of {target:+g} V in the fit")
+    slope = np.polyval(np.polyder(curve), roots[0]) / scale
+    if slope <= 0:
+        raise wave.MeasureError(f"gain at {target:+g} V is not positive: the output falls as the input rises")
+    return float(slope)
+
+
+def swing_gains(vin, vout):
+    """Return (lower edge gain, zero-output gain, gains at -EDGE and +EDGE), as ratios."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.size != vout.size or vin.size < 2 * MIN_POINTS:
+        raise wave.MeasureError("transfer curve too short")
+    if np.any(np.diff(vin) <= 0):
+        raise wave.MeasureError("input sweep is not increasing")
+    if vout.min() > -EDGE or vout.max() < EDGE:
+        raise wave.MeasureError(f"output spans {vout.min():+.3f} to {vout.max():+.3f} V, short of +-{EDGE} V")
+    if vout[-1] <= vout[0]:
+        raise wave.MeasureError("output falls across the sweep: wrong polarity")
+    low = incremental_gain(vin, vout, -EDGE)
+    high = incremental_gain(vin, vout, EDGE)
+    zero = incremental_gain(vin, vout, 0.0)
+    return min(low, high), zero, low, high
+
+
+def decibels(ratio):
+    return 20 * math.log10(ratio)
+
+
+def read_halves(positive, negative):
+    """Join the two halves of the sweep, each run outward from zero input."""
+    vin_pos, pos = wave.read_wrdata(positive, ["v(outp)", "v(outn)"])
+    vin_neg, neg = wave.read_wrdata(negative, ["v(outp)", "v(outn)"], either_way=True)
+    if vin_pos[0] != 0 or vin_neg[0] != 0 or vin_pos[-1] <= 0 or vin_neg[-1] >= 0:
+        raise wave.MeasureError("each half must run outward from zero input")
+    vin = np.concatenate([vin_neg[:0:-1], vin_pos])
+    vout = np.concatenate([(neg["v(outp)"] - neg["v(outn)"])[:0:-1], pos["v(outp)"] - pos["v(outn)"]])
+    return vin, vout
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--prefix", help="path of the records without _pos.txt and _neg.txt "
+                        "(default: ota1_swing in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    prefix = args.prefix or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ota1_swing")
+    print(f"reading {prefix}_pos.txt and {prefix}_neg.txt", flush=True)
+    vin, vout = read_halves(f"{prefix}_pos.txt", f"{prefix}_neg.txt")
+    print(f"  {vin.size} points, output {vout.min():+.3f} to {vout.max():+.3f} V", flush=True)
+    edge, zero, low, high = swing_gains(vin, vout)
+    print(f"  gain at {-EDGE:+.2f} V: {decibels(low):.2f} dB, at {EDGE:+.2f} V: {decibels(high):.2f} dB")
+    wave.report("edge_gain_db", decibels(edge))
+    wave.report("zero_gain_db", decibels(zero))
+
+
+if __name__ == "__main__":
+    wave.run(main)
