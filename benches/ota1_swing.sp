@@ -59,8 +59,8 @@ echo "ota1_current_ua = $&iota"
 
 * transfer curve, one half at a time
 * Each half starts from zero input, because an operating point solved with the
-* output against a rail can settle on a state with both outputs low. The step is
-* 4 uV so that the zero-output gain has points to fit.
+* output against a rail can settle on a state with both outputs low. A third,
+* finer sweep about zero gives the zero-output gain its points.
 set wr_singlescale
 set wr_vecnames
 dc vdiff 0 30m 4u
@@ -73,5 +73,7 @@ let cm = 1e3*((v(outp) + v(outn))/2 - v(vcmo))
 let cmmax = vecmax(abs(cm))
 echo "largest output common-mode error, negative half: $&cmmax mV"
 wrdata ota1_swing_neg.txt v(outp) v(outn) cm
+dc vdiff -50u 50u 0.5u
+wrdata ota1_swing_zero.txt v(outp) v(outn)
 .endc
 .end

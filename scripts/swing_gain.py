@@ -41,22 +41,33 @@ def incremental_gain(vin, vout, target):
     return float(slope)
 
 
-def swing_gains(vin, vout):
-    """Return (lower edge gain, zero-output gain, gains at -EDGE and +EDGE), as ratios."""
+def check_curve(vin, vout, reach):
+    """Arrays of a rising sweep whose output reaches +-reach."""
     vin = np.asarray(vin, dtype=float)
     vout = np.asarray(vout, dtype=float)
     if vin.size != vout.size or vin.size < 2 * MIN_POINTS:
         raise wave.MeasureError("transfer curve too short")
     if np.any(np.diff(vin) <= 0):
         raise wave.MeasureError("input sweep is not increasing")
-    if vout.min() > -EDGE or vout.max() < EDGE:
-        raise wave.MeasureError(f"output spans {vout.min():+.3f} to {vout.max():+.3f} V, short of +-{EDGE} V")
     if vout[-1] <= vout[0]:
         raise wave.MeasureError("output falls across the sweep: wrong polarity")
+    if vout.min() > -reach or vout.max() < reach:
+        raise wave.MeasureError(f"output spans {vout.min():+.3f} to {vout.max():+.3f} V, short of +-{reach} V")
+    return vin, vout
+
+
+def edge_gains(vin, vout):
+    """Return (lower edge gain, gain at -EDGE, gain at +EDGE), as ratios."""
+    vin, vout = check_curve(vin, vout, EDGE)
     low = incremental_gain(vin, vout, -EDGE)
     high = incremental_gain(vin, vout, EDGE)
-    zero = incremental_gain(vin, vout, 0.0)
-    return min(low, high), zero, low, high
+    return min(low, high), low, high
+
+
+def zero_gain(vin, vout):
+    """Gain at zero output, from the fine sweep about zero input."""
+    vin, vout = check_curve(vin, vout, WINDOW)
+    return incremental_gain(vin, vout, 0.0)
 
 
 def decibels(ratio):
@@ -76,14 +87,17 @@ def read_halves(positive, negative):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--prefix", help="path of the records without _pos.txt and _neg.txt "
+    parser.add_argument("--prefix", help="path of the records without _pos.txt, _neg.txt and _zero.txt "
                         "(default: ota1_swing in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     prefix = args.prefix or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ota1_swing")
     print(f"reading {prefix}_pos.txt and {prefix}_neg.txt", flush=True)
     vin, vout = read_halves(f"{prefix}_pos.txt", f"{prefix}_neg.txt")
     print(f"  {vin.size} points, output {vout.min():+.3f} to {vout.max():+.3f} V", flush=True)
-    edge, zero, low, high = swing_gains(vin, vout)
+    edge, low, high = edge_gains(vin, vout)
+    print(f"reading {prefix}_zero.txt", flush=True)
+    fine_in, fine = wave.read_wrdata(f"{prefix}_zero.txt", ["v(outp)", "v(outn)"])
+    zero = zero_gain(fine_in, fine["v(outp)"] - fine["v(outn)"])
     print(f"  gain at {-EDGE:+.2f} V: {decibels(low):.2f} dB, at {EDGE:+.2f} V: {decibels(high):.2f} dB")
     wave.report("edge_gain_db", decibels(edge))
     wave.report("zero_gain_db", decibels(zero))
