@@ -73,7 +73,7 @@ let cm = 1e3*((v(outp) + v(outn))/2 - v(vcmo))
 let cmmax = vecmax(abs(cm))
 echo "largest output common-mode error, negative half: $&cmmax mV"
 wrdata ota1_swing_neg.txt v(outp) v(outn) cm
-dc vdiff -50u 50u 0.5u
+dc vdiff -100u 100u 0.5u
 wrdata ota1_swing_zero.txt v(outp) v(outn)
 .endc
 .end

@@ -17,12 +17,20 @@ def incremental_gain(vin, vout, target):
     """Slope d(vout)/d(vin) where the curve passes vout = target.
 
     A parabola is fitted to the points within WINDOW of the target output, so
-    the slope does not hang on one step of the sweep.
+    the slope does not hang on one step of the sweep. Where the gain is so high
+    that fewer points fall in that window, the MIN_POINTS samples around the
+    crossing are taken instead.
     """
     near = np.abs(vout - target) <= WINDOW
-    if near.sum() < MIN_POINTS:
-        raise wave.MeasureError(f"fewer than {MIN_POINTS} points within {WINDOW} V of {target:+g} V")
     index = np.nonzero(near)[0]
+    if index.size < MIN_POINTS:
+        cross = np.nonzero(np.diff(np.sign(vout - target)) != 0)[0]
+        if cross.size != 1:
+            raise wave.MeasureError(f"the curve does not pass {target:+g} V exactly once")
+        first = cross[0] - MIN_POINTS // 2
+        index = np.arange(first, first + MIN_POINTS)
+        if first < 0 or index[-1] >= vout.size:
+            raise wave.MeasureError(f"the crossing of {target:+g} V is too close to the end of the sweep")
     if np.any(np.diff(index) != 1):
         raise wave.MeasureError(f"the curve passes {target:+g} V more than once")
     x = vin[index]
@@ -56,17 +64,17 @@ def check_curve(vin, vout, reach):
     return vin, vout
 
 
-def edge_gains(vin, vout):
-    """Return (lower edge gain, gain at -EDGE, gain at +EDGE), as ratios."""
-    vin, vout = check_curve(vin, vout, EDGE)
-    low = incremental_gain(vin, vout, -EDGE)
-    high = incremental_gain(vin, vout, EDGE)
+def edge_gains(vin, vout, edge=EDGE):
+    """Return (lower edge gain, gain at -edge, gain at +edge), as ratios."""
+    vin, vout = check_curve(vin, vout, edge)
+    low = incremental_gain(vin, vout, -edge)
+    high = incremental_gain(vin, vout, edge)
     return min(low, high), low, high
 
 
 def zero_gain(vin, vout):
     """Gain at zero output, from the fine sweep about zero input."""
-    vin, vout = check_curve(vin, vout, WINDOW)
+    vin, vout = check_curve(vin, vout, WINDOW / 2)
     return incremental_gain(vin, vout, 0.0)
 
 
@@ -89,16 +97,17 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--prefix", help="path of the records without _pos.txt, _neg.txt and _zero.txt "
                         "(default: ota1_swing in $SIGNOFF_DIR)")
+    parser.add_argument("--edge", type=float, default=EDGE, help=f"differential output of the edge in V (default {EDGE})")
     args = parser.parse_args(argv)
     prefix = args.prefix or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ota1_swing")
     print(f"reading {prefix}_pos.txt and {prefix}_neg.txt", flush=True)
     vin, vout = read_halves(f"{prefix}_pos.txt", f"{prefix}_neg.txt")
     print(f"  {vin.size} points, output {vout.min():+.3f} to {vout.max():+.3f} V", flush=True)
-    edge, low, high = edge_gains(vin, vout)
+    edge, low, high = edge_gains(vin, vout, args.edge)
     print(f"reading {prefix}_zero.txt", flush=True)
     fine_in, fine = wave.read_wrdata(f"{prefix}_zero.txt", ["v(outp)", "v(outn)"])
     zero = zero_gain(fine_in, fine["v(outp)"] - fine["v(outn)"])
-    print(f"  gain at {-EDGE:+.2f} V: {decibels(low):.2f} dB, at {EDGE:+.2f} V: {decibels(high):.2f} dB")
+    print(f"  gain at {-args.edge:+.2f} V: {decibels(low):.2f} dB, at {args.edge:+.2f} V: {decibels(high):.2f} dB")
     wave.report("edge_gain_db", decibels(edge))
     wave.report("zero_gain_db", decibels(zero))
 

@@ -9,7 +9,7 @@ import waveform as wave
 STEP = 4e-6
 SPAN = 30e-3
 FINE_STEP = 0.5e-6
-FINE_SPAN = 50e-6
+FINE_SPAN = 100e-6
 
 
 def tanh_curve(zero_gain, positive_limit, negative_limit=None, step=STEP, span=SPAN):
@@ -121,3 +121,25 @@ def test_main_reports_both_figures(tmp_path, capsys):
     zero = float(printed.split("zero_gain_db = ")[1].split()[0])
     assert edge == pytest.approx(20 * math.log10(tanh_slope(1000, 0.9, 0.68)), abs=0.1)
     assert zero == pytest.approx(60, abs=0.1)
+
+
+def test_other_edge_reads_its_own_slope(tmp_path, capsys):
+    prefix = write_records(tmp_path, 1000, 0.9)
+    swing_gain.main(["--prefix", prefix, "--edge", "0.5"])
+    printed = capsys.readouterr().out
+    edge = float(printed.split("edge_gain_db = ")[1].split()[0])
+    assert edge == pytest.approx(20 * math.log10(tanh_slope(1000, 0.9, 0.5)), abs=0.1)
+
+
+def test_high_gain_edge_from_few_points():
+    vin, vout = tanh_curve(5000, 5.0)
+    edge = swing_gain.edge_gains(vin, vout)[0]
+    assert edge == pytest.approx(tanh_slope(5000, 5.0, 0.68), rel=0.02)
+
+
+def test_curve_that_passes_the_edge_twice_fails():
+    vin, vout = tanh_curve(1000, 0.9)
+    beyond = vin[np.argmin(np.abs(vout - 0.82))]
+    dipped = vout - 0.3 * np.exp(-(((vin - beyond) / 0.1e-3) ** 2))
+    with pytest.raises(wave.MeasureError):
+        swing_gain.edge_gains(vin, dipped)
