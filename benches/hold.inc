@@ -13,8 +13,8 @@
 * written as .nodeset lines, and the second reading skips the transient. The deck
 * must be the last argument of ngspice.
 * The CMFB loop has no DC path, so its held node sets the output common mode with
-* the open-loop common-mode gain (thousands). The hold is trimmed by up to four Newton
-* steps on a fine source toward the transient's output common mode, and the deck stops
+* the open-loop common-mode gain (thousands). The hold is trimmed on a fine source
+* toward the transient's output common mode, and the deck stops
 * without figures if the held summing nodes are more than 2 mV, or the output
 * common mode more than 20 mV, from their settled values.
 
@@ -121,28 +121,60 @@ alter rhcm = 300k
 
 * Newton steps on the CMFB hold, each slope from a 1 Hz analysis
 * The fallback transient of .op runs 100 us so that it reaches the held DC point.
+* Where the common-mode gain runs to tens of thousands (ff at 1.32 V), a step
+* from a point near a rail overshoots to the other rail. Once a step has
+* crossed the settled common mode, the trim halves the interval between the
+* last hold values on either side instead.
 optran 1 1 1 100n 100u 0
 op
 let miss = (v(outp) + v(outn))/2 - ($targetcm)
 set miss = "$&miss"
 set fine = 0
-repeat 4
+set bracket = 0
+repeat 24
   let missmv = 1e3*abs($miss)
   if missmv < 1
     break
   end
-  alter @vhcmfine[acmag] = 1
-  ac lin 1 1 1
-  let slope = real((v(outp) + v(outn))/2)
-  let fine = $fine - ($miss)/slope
-  set fine = "$&fine"
-  alter @vhcmfine[acmag] = 0
+  if $bracket = 0
+    alter @vhcmfine[acmag] = 1
+    ac lin 1 1 1
+    let slope = real((v(outp) + v(outn))/2)
+    let next = $fine - ($miss)/slope
+    alter @vhcmfine[acmag] = 0
+  else
+    let next = ($above + $below)/2
+  end
+  set last = "$fine"
+  set lastmiss = "$miss"
+  set fine = "$&next"
   alter vhcmfine dc = $fine
   op
   let miss = (v(outp) + v(outn))/2 - ($targetcm)
   set miss = "$&miss"
   let missmv = 1e3*$miss
   echo "CMFB hold trimmed by $fine V, output common mode $&missmv mV from the settled one"
+
+  * hold values on either side of the settled common mode
+  if $bracket = 0
+    let crossed = ($miss)*($lastmiss)
+    if crossed < 0
+      set bracket = 1
+      if $miss > 0
+        set above = "$fine"
+        set below = "$last"
+      else
+        set above = "$last"
+        set below = "$fine"
+      end
+    end
+  else
+    if $miss > 0
+      set above = "$fine"
+    else
+      set below = "$fine"
+    end
+  end
 end
 let misscm = 1e3*((v(outp) + v(outn))/2 - ($targetcm))
 let opcm = 1e3*((v(outp) + v(outn))/2 - v(vcmo))
