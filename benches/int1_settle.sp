@@ -25,6 +25,8 @@ Vrst rsts 0 dc 0
 Vy ys 0 dc 0
 Vforce force 0 pwl(0 0 {(nstep+0.5)*tclk+tlong} 0 {(nstep+0.5)*tclk+tlong+1n} {vdd})
 
+.include benches/clock_breaks.inc
+
 * The transient is a card and is started with run, because resume keeps the options of
 * an interactive tran command and would not take the tighter reltol.
 .tran 0.1n {tend} 0 2n

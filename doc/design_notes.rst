@@ -98,7 +98,8 @@ Gain at the edge of the swing after the sink change
    85 °C). The same deck gave 34.8 dB at tt 85 °C before the change, so the
    40.4 dB noted under "Gain at the edge of the swing" does not reproduce
    there either. The model takes gain against swing, so this reaches the
-   SNDR row there. It is not fixed yet.
+   SNDR row there. The fix is under "Gain at the swing edge and noise at
+   half the tail".
 
 PMOS cascodes too slow for their boosters
    The first sink change scaled the PMOS cascodes to 250 µm at L 0.5 µm with
@@ -166,6 +167,69 @@ In-band noise of ota1
    is then divided by the OSR, and leaves out d times 20 kHz of flicker, so
    the total moves by well under 1% while the split between the two parts
    shifts.
+
+Gain at the swing edge and noise at half the tail
+   ota1_swing holds ota1 alone in its phase-2 state with the bias block,
+   sweeps the differential input with the output common mode held at VCMO
+   by a bench loop on CMC, and reports the lower incremental gain at
+   ±0.34 V per side. It read 33.9 dB for the first cut and 37.2 dB for the
+   noise resizing above at ff, 1.08 V, 85 °C. At that edge the NMOS
+   cascode had 0.067 V and the PMOS cascode 0.054 V, with gm/gds of 1.6
+   and 0.7, because every device of both stacks ran in moderate inversion
+   (gm/Id 9 to 16), where 0.1 V does not saturate a device. Moving the
+   split of each stack (RPC at 40 µm, then RREF at 16 µm) gained 1.4 and
+   1.2 dB in ota1_swing at that condition.
+
+   The tail is now 32 units (84 µA at tt), and every branch behind it runs
+   at half its current at the same or twice the width: sink units of
+   18 µm/1 µm, NMOS cascodes of 198 µm and PMOS cascodes of 300 µm, with
+   the loads unchanged. Sinks, cascodes and loads then run at gm/Id 20 to
+   27, and the edge gain at ff, 1.08 V, 85 °C rose to 53.0 dB. The input
+   pair stays at 480 µm/0.4 µm and keeps 0.96 mS at ss, 0 °C, and the
+   sinks carry about 1.25 times the tail.
+
+   At half the current the in-band noise at ss 1.08 V 85 °C read
+   22.3 µVrms (16.5 µV of flicker). A per-device .noise of ota1 alone in
+   the static bench gave the NMOS boosters 41% of the input-referred
+   flicker, the PMOS boosters 17%, the input pair 13% and the sinks 20%.
+   The folding-node and load references went back to their 0.105 V and
+   0.13 V drops, which lowers the gds of the sinks and loads that turns
+   booster noise into signal current, at the cost of about 4.7 dB of edge
+   gain. The booster mirror loads are now 6 µm/3 µm and their inputs
+   64 µm/1 µm. Sinks 2 µm long lowered the noise further, but their gate
+   load on CMC halved the common-mode loop gain at 3 MHz, and ota1_ac then
+   found no common-mode crossing above 3 MHz. A longer input pair
+   (600 µm/0.5 µm) gave the reset-mode loop a negative real part at 3 MHz
+   in ota1_ac. Both were taken back. The fixed sinks were narrowed to
+   160 µm, which puts CMC within 2 mV of VBN over the corners.
+
+   At the 12 conditions (schematic, signoff sim of ota1_swing, ota1_ac,
+   int1_noise and int1_settle) the design gives:
+
+   ========================================  ===============  ================================
+   Figure                                    Range            Worst condition
+   ========================================  ===============  ================================
+   gain at ±0.34 V per side (ota1_swing)     48.7 to 77.3 dB  ff 1.08 V 85 °C
+   open-loop gain, 10 Hz                     71.7 to 79.0 dB  ss 1.08 V 85 °C
+   phase margin, phase 2                     76.4 to 79.6°    ff 1.32 V 85 °C
+   common-mode phase margin                  81.5 to 82.3°    ff 1.32 V 0 °C
+   NMOS and PMOS booster margins             52.6° and 63.8°  ff 1.32 V 0 °C, ss 1.32 V 0 °C
+   in-band noise, estimate                   16.0 to 19.0 µV  ff 1.08 V 85 °C
+   settling to 0.1%                          SETTLE           SETTLEWORST
+   booster recovery                          RECOVERY         RECOVERYWORST
+   ========================================  ===============  ================================
+
+   ota1 draws 331 µA at tt, 1.2 V, 27 °C, against 498 µA before.
+
+CMFB hold at ff and 1.32 V
+   With the higher output resistance the common-mode gain of the held
+   phase 2 runs to tens of thousands. At ff and 1.32 V the first held
+   operating point sat 520 mV from the settled output common mode, each
+   Newton step of the hold trim went from rail to rail, and ota1_ac and
+   int1_noise stopped without figures. Once a step has crossed the settled
+   common mode, the trim now halves the interval between the last hold
+   values on either side, for up to 24 steps in all. At ff, 1.32 V, 0 °C
+   it came within 0.5 mV in 8 steps.
 
 ota2 margin in phase 1 and reset
    With only the comparator as load, ota2 had about 20° of phase margin in
