@@ -215,11 +215,17 @@ Gain at the swing edge and noise at half the tail
    common-mode phase margin                  81.5 to 82.3°    ff 1.32 V 0 °C
    NMOS and PMOS booster margins             52.6° and 63.8°  ff 1.32 V 0 °C, ss 1.32 V 0 °C
    in-band noise, estimate                   16.0 to 19.0 µV  ff 1.08 V 85 °C
-   settling to 0.1%                          SETTLE           SETTLEWORST
-   booster recovery                          RECOVERY         RECOVERYWORST
+   settling to 0.1%                          35.0 to 63.7 ns  ss 1.08 V 0 °C
+   booster recovery                          23.1 to 46.7 ns  ss 1.08 V 0 °C
    ========================================  ===============  ================================
 
    ota1 draws 331 µA at tt, 1.2 V, 27 °C, against 498 µA before.
+
+   A first run of int1_settle with this ota1 stopped with 'timestep too
+   small' at clk in the lead-in at ss, 1.32 V, 0 °C, 2.8 ns after a falling
+   clock edge. int1_settle now includes the breakpoint comb of the held
+   rigs (benches/clock_breaks.inc), and its 12 runs then went through, with
+   settling times within 0.02 ns of the runs without it.
 
 CMFB hold at ff and 1.32 V
    With the higher output resistance the common-mode gain of the held
