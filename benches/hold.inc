@@ -13,27 +13,12 @@
 * written as .nodeset lines, and the second reading skips the transient. The deck
 * must be the last argument of ngspice.
 * The CMFB loop has no DC path, so its held node sets the output common mode with
-* the open-loop common-mode gain (thousands). The hold is trimmed by up to four Newton
-* steps on a fine source toward the transient's output common mode, and the deck stops
+* the open-loop common-mode gain (thousands). The hold is trimmed on a fine source
+* toward the transient's output common mode, and the deck stops
 * without figures if the held summing nodes are more than 2 mV, or the output
 * common mode more than 20 mV, from their settled values.
 
-* breakpoints every 0.1 ns through the 4 ns after each clock edge
-* Without them a long step can land across a switch edge after the clock edge, and the
-* transient stops with 'timestep too small' at clk (seen at ff, 1.32 V and 85 C).
-Vbreak brk 0 pwl(0 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0 1n 0
-+ 1.1n 0 1.2n 0 1.3n 0 1.4n 0 1.5n 0 1.6n 0 1.7n 0 1.8n 0 1.9n 0 2n 0 2.1n 0 2.2n 0 2.3n
-+ 0 2.4n 0 2.5n 0 2.6n 0 2.7n 0 2.8n 0 2.9n 0 3n 0 3.1n 0 3.2n 0 3.3n 0 3.4n 0 3.5n 0
-+ 3.6n 0 3.7n 0 3.8n 0 3.9n 0 4n 0 {tclk/2} 0 {tclk/2+0.1n} 0 {tclk/2+0.2n} 0
-+ {tclk/2+0.3n} 0 {tclk/2+0.4n} 0 {tclk/2+0.5n} 0 {tclk/2+0.6n} 0 {tclk/2+0.7n} 0
-+ {tclk/2+0.8n} 0 {tclk/2+0.9n} 0 {tclk/2+1n} 0 {tclk/2+1.1n} 0 {tclk/2+1.2n} 0
-+ {tclk/2+1.3n} 0 {tclk/2+1.4n} 0 {tclk/2+1.5n} 0 {tclk/2+1.6n} 0 {tclk/2+1.7n} 0
-+ {tclk/2+1.8n} 0 {tclk/2+1.9n} 0 {tclk/2+2n} 0 {tclk/2+2.1n} 0 {tclk/2+2.2n} 0
-+ {tclk/2+2.3n} 0 {tclk/2+2.4n} 0 {tclk/2+2.5n} 0 {tclk/2+2.6n} 0 {tclk/2+2.7n} 0
-+ {tclk/2+2.8n} 0 {tclk/2+2.9n} 0 {tclk/2+3n} 0 {tclk/2+3.1n} 0 {tclk/2+3.2n} 0
-+ {tclk/2+3.3n} 0 {tclk/2+3.4n} 0 {tclk/2+3.5n} 0 {tclk/2+3.6n} 0 {tclk/2+3.7n} 0
-+ {tclk/2+3.8n} 0 {tclk/2+3.9n} 0 {tclk/2+4n} 0 {tclk} 0) r=0
-Rbreak brk 0 1meg
+.include benches/clock_breaks.inc
 
 .tran 0.5n {(nclk + 1)*tclk} 0 2n
 
@@ -121,28 +106,60 @@ alter rhcm = 300k
 
 * Newton steps on the CMFB hold, each slope from a 1 Hz analysis
 * The fallback transient of .op runs 100 us so that it reaches the held DC point.
+* Where the common-mode gain runs to tens of thousands (ff at 1.32 V), a step
+* from a point near a rail overshoots to the other rail. Once a step has
+* crossed the settled common mode, the trim halves the interval between the
+* last hold values on either side instead.
 optran 1 1 1 100n 100u 0
 op
 let miss = (v(outp) + v(outn))/2 - ($targetcm)
 set miss = "$&miss"
 set fine = 0
-repeat 4
+set bracket = 0
+repeat 24
   let missmv = 1e3*abs($miss)
   if missmv < 1
     break
   end
-  alter @vhcmfine[acmag] = 1
-  ac lin 1 1 1
-  let slope = real((v(outp) + v(outn))/2)
-  let fine = $fine - ($miss)/slope
-  set fine = "$&fine"
-  alter @vhcmfine[acmag] = 0
+  if $bracket = 0
+    alter @vhcmfine[acmag] = 1
+    ac lin 1 1 1
+    let slope = real((v(outp) + v(outn))/2)
+    let next = $fine - ($miss)/slope
+    alter @vhcmfine[acmag] = 0
+  else
+    let next = ($above + $below)/2
+  end
+  set last = "$fine"
+  set lastmiss = "$miss"
+  set fine = "$&next"
   alter vhcmfine dc = $fine
   op
   let miss = (v(outp) + v(outn))/2 - ($targetcm)
   set miss = "$&miss"
   let missmv = 1e3*$miss
   echo "CMFB hold trimmed by $fine V, output common mode $&missmv mV from the settled one"
+
+  * hold values on either side of the settled common mode
+  if $bracket = 0
+    let crossed = ($miss)*($lastmiss)
+    if crossed < 0
+      set bracket = 1
+      if $miss > 0
+        set above = "$fine"
+        set below = "$last"
+      else
+        set above = "$last"
+        set below = "$fine"
+      end
+    end
+  else
+    if $miss > 0
+      set above = "$fine"
+    else
+      set below = "$fine"
+    end
+  end
 end
 let misscm = 1e3*((v(outp) + v(outn))/2 - ($targetcm))
 let opcm = 1e3*((v(outp) + v(outn))/2 - v(vcmo))
