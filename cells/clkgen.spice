@@ -3,93 +3,100 @@
 .subckt clkgen VDD VSS CLK RST Y P1 P1B P1D P1DB P2 P2B DP DPB DN DNB CKC RSTI
 
 * Buffer the clock input
-Xclkn clkn CLK VDD VSS sg13g2_inv_1 ; one input load for the bench source
-Xclki clki clkn VDD VSS sg13g2_inv_1 ; drives one NAND input
+XMckbn ckb CLK VSS VSS sg13_lv_nmos w=0.6u l=0.5u ; one input load for the bench source
+XMckbp ckb CLK VDD VDD sg13_lv_pmos w=1.5u l=0.5u ; balanced with the NMOS
+XMckn ck ckb VSS VSS sg13_lv_nmos w=0.6u l=0.5u ; second polarity for the phase gates
+XMckp ck ckb VDD VDD sg13_lv_pmos w=1.5u l=0.5u ; balanced with the NMOS
 
-* Cross-couple the NAND pair
-* Each NAND waits until the last lines of the other phase, complements included,
-* have crossed their switching levels, sensed on the output nets themselves.
-Xn1 n1 clki fb1 VDD VSS sg13g2_nand2_1 ; minimum, drives a1 and the P1 driver
-Xn2 n2 clkn fb2 VDD VSS sg13g2_nand2_1 ; minimum, drives a2
+* Sense the end of phase 2
+XMw2n1 w2 P2B w2a VSS sg13_lv_nmos w=0.45u l=0.5u ; low once every complement is high
+XMw2n2 w2a DPB w2b VSS sg13_lv_nmos w=0.45u l=0.5u ; stack of three
+XMw2n3 w2b DNB VSS VSS sg13_lv_nmos w=0.45u l=0.5u ; stack of three
+XMw2p1 w2 P2B VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; any complement low holds w2 high
+XMw2p2 w2 DPB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; as above
+XMw2p3 w2 DNB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; as above
+XMe2p1 e2 P2 e2a VDD sg13_lv_pmos w=0.7u l=0.5u ; high once every phase-2 line is off
+XMe2p2 e2a DP e2b VDD sg13_lv_pmos w=0.7u l=0.5u ; weak stack of four sets the gap
+XMe2p3 e2b DN e2c VDD sg13_lv_pmos w=0.7u l=0.5u ; stack of four
+XMe2p4 e2c w2 VDD VDD sg13_lv_pmos w=0.7u l=0.5u ; stack of four
+XMe2n1 e2 P2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; any line on pulls e2 low
+XMe2n2 e2 DP VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; as above
+XMe2n3 e2 DN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; as above
+XMe2n4 e2 w2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; as above
+XMe2in e2n e2 VSS VSS sg13_lv_nmos w=0.4u l=0.5u ; complement for the P1 gate
+XMe2ip e2n e2 VDD VDD sg13_lv_pmos w=0.8u l=0.5u ; complement for the P1 gate
 
 * Drive phase 1 and its complement
-* Every phase line has a long-channel inverter of its own, sized for 10-90% edges
-* of about 1.5 ns at ff on the switch gates and 20 fF of wire. Sharper edges stall
-* the whole-modulator transient. Long channels keep the edges within 1.0 to 2.4 ns
-* over the corners, and their current rises at 0 C, where the edges are fastest.
-Xa1 a1 n1 VDD VSS sg13g2_inv_1 ; sharp complement for the P1B driver
-XMp1n P1 n1 VSS VSS sg13_lv_nmos w=0.32u l=1u ; 1.5 ns fall at ff on 50 fF
-XMp1p P1 n1 VDD VDD sg13_lv_pmos w=1.43u l=1u ; 1.5 ns rise at ff on 50 fF
-XMp1bn P1B a1 VSS VSS sg13_lv_nmos w=0.25u l=1u ; 1.5 ns fall at ff on 35 fF
-XMp1bp P1B a1 VDD VDD sg13_lv_pmos w=0.92u l=1u ; 1.5 ns rise at ff on 35 fF
+XMp1n1 P1 ckb VSS VSS sg13_lv_nmos w=0.31u l=0.5u ; 1.5 ns fall at ff on 95 fF
+XMp1n2 P1 e2n VSS VSS sg13_lv_nmos w=0.31u l=0.5u ; as above
+XMp1p1 P1 ckb p1a VDD sg13_lv_pmos w=3u l=0.5u ; 1.5 ns rise at ff on 95 fF, stack of two
+XMp1p2 p1a e2n VDD VDD sg13_lv_pmos w=3u l=0.5u ; stack of two
+XMp1bn1 P1B ck p1ba VSS sg13_lv_nmos w=0.46u l=0.5u ; 1.5 ns fall at ff on 65 fF, stack of two
+XMp1bn2 p1ba e2 VSS VSS sg13_lv_nmos w=0.46u l=0.5u ; stack of two
+XMp1bp1 P1B ck VDD VDD sg13_lv_pmos w=0.9u l=0.5u ; 1.5 ns rise at ff on 65 fF
+XMp1bp2 P1B e2 VDD VDD sg13_lv_pmos w=0.9u l=0.5u ; as above
 
 * Clock the comparator from phase 1
-Xs1 s1 P1 VDD VSS sg13g2_inv_1 ; senses P1 at mid-swing, drives the P1D driver
-Xs1b s1b s1 VDD VSS sg13g2_inv_1 ; drives the P1DB driver and CKC
-Xckc CKC s1b VDD VSS sg13g2_inv_1 ; comparator tail and reset gates plus wire
+XMckcn CKC P1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ; comparator tail and reset gates plus wire
+XMckcp CKC P1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ; as above
 
 * Delay phase 1 for bottom-plate sampling
-* P1D starts to fall only once P1 has passed mid-swing, where the OTA-side
-* switches at VCMI are already off.
-XMp1dn P1D s1 VSS VSS sg13_lv_nmos w=0.41u l=1u ; 1.5 ns fall at ff on 61 fF
-XMp1dp P1D s1 VDD VDD sg13_lv_pmos w=1.89u l=1u ; 1.5 ns rise at ff on 61 fF
-XMp1dbn P1DB s1b VSS VSS sg13_lv_nmos w=0.67u l=1u ; 1.5 ns fall at ff on 93 fF
-XMp1dbp P1DB s1b VDD VDD sg13_lv_pmos w=2.52u l=1u ; 1.5 ns rise at ff on 93 fF
+XMp1dn P1D P1B VSS VSS sg13_lv_nmos w=0.41u l=1u ; 1.5 ns fall at ff on 61 fF
+XMp1dp P1D P1B VDD VDD sg13_lv_pmos w=1.89u l=1u ; 1.5 ns rise at ff on 61 fF
+XMp1dbn P1DB P1 VSS VSS sg13_lv_nmos w=0.62u l=1u ; 1.5 ns fall at ff on 93 fF
+XMp1dbp P1DB P1 VDD VDD sg13_lv_pmos w=2.52u l=1u ; 1.5 ns rise at ff on 93 fF
 
-* Sense the end of phase 1 and delay it
-* The long NMOS discharging a MIM capacitor sets most of the gap, which then
-* spreads less over the corners than a chain of gates. The reverse edge is fast.
-Xs2 e1 P1D P1DB VDD VSS sg13g2_nor2b_1 ; high once P1D is low and P1DB high
-XMd2n e1s e1 VSS VSS sg13_lv_nmos w=0.3u l=1u ; most of the 1.9 to 4.8 ns gap
-XMd2p e1s e1 VDD VDD sg13_lv_pmos w=1u l=0.13u ; quick recharge
-XCd2 e1s VSS cap_cmim w=6.9u l=6.9u ; 71 fF delay capacitor
-Xf2 fb2 e1s VDD VSS sg13g2_inv_1 ; squares the slow edge
+* Sense the end of phase 1
+XMun u P1DB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; low once P1DB is high
+XMup u P1DB VDD VDD sg13_lv_pmos w=0.6u l=0.5u ; as above
+XMe1p1 e1 P1D e1a VDD sg13_lv_pmos w=0.6u l=0.5u ; high once P1D is low and P1DB high
+XMe1p2 e1a u VDD VDD sg13_lv_pmos w=0.6u l=0.5u ; weak stack sets the gap
+XMe1n1 e1 P1D VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; either line on pulls e1 low
+XMe1n2 e1 u VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; as above
+XCe1 e1 VSS cap_cmim w=3u l=3u ; 13.5 fF delay capacitor
+XMe1in e1n e1 VSS VSS sg13_lv_nmos w=0.4u l=0.5u ; complement for the P2 gate
+XMe1ip e1n e1 VDD VDD sg13_lv_pmos w=0.8u l=0.5u ; complement for the P2 gate
 
 * Drive phase 2 and its complement
-* P2 also holds on while a DAC select is high, so the selects fall first.
-Xa2 a2 n2 VDD VSS sg13g2_inv_1 ; enables the DAC selects
-Xb2 b2 a2 DP DN VDD VSS sg13g2_nor3_1 ; minimum, feeds the P2 driver
-Xc2 c2 b2 VDD VSS sg13g2_inv_1 ; feeds the P2B driver
-XMp2n P2 b2 VSS VSS sg13_lv_nmos w=0.44u l=1u ; 1.5 ns fall at ff on 62 fF
-XMp2p P2 b2 VDD VDD sg13_lv_pmos w=1.97u l=1u ; 1.5 ns rise at ff on 62 fF
-XMp2bn P2B c2 VSS VSS sg13_lv_nmos w=0.27u l=1u ; 1.5 ns fall at ff on 38 fF
-XMp2bp P2B c2 VDD VDD sg13_lv_pmos w=1.05u l=1u ; 1.5 ns rise at ff on 38 fF
+XMp2n1 P2 ck VSS VSS sg13_lv_nmos w=0.24u l=0.5u ; 1.5 ns fall at ff on 66 fF
+XMp2n2 P2 e1n VSS VSS sg13_lv_nmos w=0.24u l=0.5u ; as above
+XMp2p1 P2 ck p2a VDD sg13_lv_pmos w=2.1u l=0.5u ; 1.5 ns rise at ff on 66 fF, stack of two
+XMp2p2 p2a e1n VDD VDD sg13_lv_pmos w=2.1u l=0.5u ; stack of two
+XMp2bn1 P2B ckb p2ba VSS sg13_lv_nmos w=0.27u l=0.5u ; 1.5 ns fall at ff on 38 fF, stack of two
+XMp2bn2 p2ba e1 VSS VSS sg13_lv_nmos w=0.27u l=0.5u ; stack of two
+XMp2bp1 P2B ckb VDD VDD sg13_lv_pmos w=0.52u l=0.5u ; 1.5 ns rise at ff on 38 fF
+XMp2bp2 P2B e1 VDD VDD sg13_lv_pmos w=0.52u l=0.5u ; as above
 
-* Buffer the comparator decision
-Xyn yn Y VDD VSS sg13g2_inv_1 ; light load on the comparator output
-Xyp yp yn VDD VSS sg13g2_inv_1 ; drives one NAND input
-
-* Delay the rise of phase 2 for the DAC selects
-* The delay starts from a2 and not from P2, because P2 waits for the selects and
-* would otherwise latch with them.
-XMd3n p2s a2 VSS VSS sg13_lv_nmos w=0.3u l=1u ; selects rise 3.7 ns or more after P1 falls
-XMd3p p2s a2 VDD VDD sg13_lv_pmos w=1u l=0.13u ; quick recharge
-XCd3 p2s VSS cap_cmim w=4u l=4u ; 24 fF delay capacitor
-Xf3 p2late p2s VDD VSS sg13g2_inv_1 ; squares the slow edge
+* Delay the DAC selects behind P2
+XMsdn sd P2 VSS VSS sg13_lv_nmos w=0.8u l=1u ; slow fall, selects wait for Y
+XMsdp sd P2 VDD VDD sg13_lv_pmos w=2u l=0.5u ; prompt rise once P2 falls
+XMsen se sd VSS VSS sg13_lv_nmos w=0.4u l=1u ; enable for the complement gates
+XMsep se sd VDD VDD sg13_lv_pmos w=1.6u l=1u ; enable for the complement gates
+XMynn yn Y VSS VSS sg13_lv_nmos w=0.4u l=1u ; light load on the comparator output
+XMynp yn Y VDD VDD sg13_lv_pmos w=1.6u l=1u ; light load on the comparator output
 
 * Drive the DAC selects
-Xselp dpn a2 p2late yp VDD VSS sg13g2_nand3_1 ; minimum
-Xseln dnn a2 p2late yn VDD VSS sg13g2_nand3_1 ; minimum
-Xdpi dpi dpn VDD VSS sg13g2_inv_1 ; feeds the DPB driver
-Xdni dni dnn VDD VSS sg13g2_inv_1 ; feeds the DNB driver
-XMdpn DP dpn VSS VSS sg13_lv_nmos w=0.53u l=1u ; 1.5 ns fall at ff on 83 fF
-XMdpp DP dpn VDD VDD sg13_lv_pmos w=2.59u l=1u ; 1.5 ns rise at ff on 83 fF
-XMdpbn DPB dpi VSS VSS sg13_lv_nmos w=0.92u l=1u ; 1.5 ns fall at ff on 125 fF
-XMdpbp DPB dpi VDD VDD sg13_lv_pmos w=3.55u l=1u ; 1.5 ns rise at ff on 125 fF
-XMdnn DN dnn VSS VSS sg13_lv_nmos w=0.53u l=1u ; as DP
-XMdnp DN dnn VDD VDD sg13_lv_pmos w=2.59u l=1u ; as DP
-XMdnbn DNB dni VSS VSS sg13_lv_nmos w=0.92u l=1u ; as DPB
-XMdnbp DNB dni VDD VDD sg13_lv_pmos w=3.55u l=1u ; as DPB
-
-* Sense the end of phase 2 and delay it
-Xs3 w2 P2B DPB DNB VDD VSS sg13g2_nand3_1 ; low once every complement is high
-Xs4 e2 P2 DP DN w2 VDD VSS sg13g2_nor4_1 ; high once every phase-2 line is off
-XMd1n e2s e2 VSS VSS sg13_lv_nmos w=0.3u l=1u ; most of the 1.9 to 4.8 ns gap
-XMd1p e2s e2 VDD VDD sg13_lv_pmos w=1u l=0.13u ; quick recharge
-XCd1 e2s VSS cap_cmim w=6.9u l=6.9u ; 71 fF delay capacitor
-Xf1 fb1 e2s VDD VSS sg13g2_inv_1 ; squares the slow edge
+XMdpn1 DP sd VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; 1.5 ns fall at ff on 83 fF
+XMdpn2 DP yn VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; as above
+XMdpp1 DP sd dpa VDD sg13_lv_pmos w=2.65u l=0.5u ; 1.5 ns rise at ff on 83 fF, stack of two
+XMdpp2 dpa yn VDD VDD sg13_lv_pmos w=2.65u l=0.5u ; stack of two
+XMdnn1 DN sd VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; as DP
+XMdnn2 DN Y VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; as DP
+XMdnp1 DN sd dna VDD sg13_lv_pmos w=2.65u l=0.5u ; as DP
+XMdnp2 dna Y VDD VDD sg13_lv_pmos w=2.65u l=0.5u ; as DP
+XMdpbn1 DPB se dpba VSS sg13_lv_nmos w=0.9u l=0.5u ; 1.5 ns fall at ff on 125 fF, stack of two
+XMdpbn2 dpba Y VSS VSS sg13_lv_nmos w=0.9u l=0.5u ; stack of two
+XMdpbp1 DPB se VDD VDD sg13_lv_pmos w=2u l=0.5u ; 1.5 ns rise at ff on 125 fF
+XMdpbp2 DPB Y VDD VDD sg13_lv_pmos w=2u l=0.5u ; as above
+XMdnbn1 DNB se dnba VSS sg13_lv_nmos w=0.9u l=0.5u ; as DPB
+XMdnbn2 dnba yn VSS VSS sg13_lv_nmos w=0.9u l=0.5u ; as DPB
+XMdnbp1 DNB se VDD VDD sg13_lv_pmos w=2u l=0.5u ; as DPB
+XMdnbp2 DNB yn VDD VDD sg13_lv_pmos w=2u l=0.5u ; as DPB
 
 * Buffer the reset
-Xrst RSTI RST VDD VSS sg13g2_buf_1 ; 30 fF plus wire
+XMrsn rstn RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; light load on the reset input
+XMrsp rstn RST VDD VDD sg13_lv_pmos w=0.75u l=0.13u ; light load on the reset input
+XMrsin RSTI rstn VSS VSS sg13_lv_nmos w=0.74u l=0.13u ; 30 fF plus wire
+XMrsip RSTI rstn VDD VDD sg13_lv_pmos w=1.12u l=0.13u ; 30 fF plus wire
 
 .ends
