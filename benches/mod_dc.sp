@@ -1,15 +1,17 @@
 watsd2 modulator, +0.25 FS DC input
 .param vdd=1.2
 .param tclk=195.3125n
+.param tramp=0.5u
 .param vin=0.125
-.param ncycles=296
+* 299 cycles: 3 before the clock starts, 40 of lead-in and the 256-cycle window
+.param ncycles=299
 .csparam vdd={vdd}
 .csparam tclk={tclk}
 .csparam ncycles={ncycles}
 
-* input
-Vinp inps 0 {0.6+vin/2}
-Vinn inns 0 {0.6-vin/2}
+* input, ramped with the common mode
+Vinp inps incm pwl(0 0 {tramp} {vin/2})
+Vinn inns incm pwl(0 0 {tramp} {-vin/2})
 
 .include benches/mod_rig.inc
 
