@@ -4,6 +4,8 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 4
+RUNS ?= 4
 
 .PHONY: all sim test unit signoff bench census crossed clean
 
@@ -14,14 +16,13 @@ all: test
 sim:
 	$(SIGNOFF) sim signoff/watsd2.toml mod_dc mod_sine --corner $(CORNER) --out build/sim
 
-# stall census of the whole-modulator transient, outside CI
+# stall census of the whole-modulator transient, outside CI: make census CORNER=tt,ss,ff RUNS=2
 census:
-	$(PYTHON) scripts/census.py --corner $(CORNER) --out build/census
+	$(PYTHON) scripts/census.py --corners $(CORNER) --runs $(RUNS) --jobs $(JOBS) --out build/census
 
 # each block's shortest bench at the crossed corners, outside CI
 CROSSED_BENCHES := bias_startup clkgen comparator ota1_ac ota2_ac int1_settle
 CROSSED_CORNERS := ss_bcs,ff_wcs,sf,fs
-JOBS ?= 4
 crossed:
 	@status=0; \
 	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
