@@ -114,3 +114,78 @@ def test_short_record_fails(tmp_path):
 def test_garbled_record_fails(tests_dir):
     with pytest.raises(wave.MeasureError):
         modulator.dc_figures(str(tests_dir / "cases" / "garbled_wrdata.txt"), 40, 256)
+
+
+def weighted_record(path, a, b, y_shift=0, cycles=CYCLES):
+    """A sine record from a loop whose int1 steps by a*u - b*Y in phase 2, in volts."""
+    falls = np.arange(cycles) * PERIOD + PERIOD / 2
+    u = 0.25 * np.sin(2 * math.pi * 20e3 * falls)
+    v1 = np.zeros(cycles + 1)
+    v2 = 0.0
+    bits = np.zeros(cycles)
+    for n in range(cycles):
+        bits[n] = 1.0 if v2 >= 0 else -1.0
+        v1[n + 1] = v1[n] + a * u[n] - b * bits[n]
+        v2 = v2 + 0.5 * v1[n] - 0.25 * bits[n]
+
+    # v1 moves 10 ns into phase 2, Y 3 ns after the fall that decides it
+    time = np.arange(0, cycles * PERIOD, 1e-9)
+    phase2 = np.floor((time - PERIOD / 2 - 10e-9) / PERIOD).astype(int)
+    v1_wave = v1[np.clip(phase2 + 1, 0, cycles)]
+    decided = np.floor((time - PERIOD / 2 - 3e-9) / PERIOD).astype(int) - y_shift
+    y = np.where(decided >= 0, (bits[np.clip(decided, 0, cycles - 1)] > 0) * VDD, 0.0)
+    clk = np.where(np.mod(time, PERIOD) < PERIOD / 2, VDD, 0.0)
+    vin = 0.25 * np.sin(2 * math.pi * 20e3 * time)
+    names = ["time", "v(clk)", "v(y)", "v(inp)", "v(inn)", "v(xdut.v1p)", "v(xdut.v1n)"]
+    columns = [time, clk, y, 0.6 + vin / 2, 0.6 - vin / 2, 0.6 + v1_wave / 2, 0.6 - v1_wave / 2]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return str(path)
+
+
+def test_lockstep_fit_reads_known_weights(tmp_path):
+    figures = modulator.sine_figures(weighted_record(tmp_path / "a.txt", 0.499, 0.255), 40, 256, 20e3)
+    assert figures["input_weight"] == pytest.approx(0.499, abs=0.002)
+    assert figures["dac_weight_v"] == pytest.approx(0.255, abs=0.001)
+    assert figures["fit_residual_mv"] < 0.05
+
+
+def test_lockstep_fit_reads_twice_the_dac_weight(tmp_path):
+    # the loop still works with a heavier DAC, so the record is made by the same loop
+    figures = modulator.sine_figures(weighted_record(tmp_path / "a.txt", 0.5, 0.5), 40, 256, 20e3)
+    assert figures["dac_weight_v"] == pytest.approx(0.5, abs=0.002)
+    assert figures["input_weight"] == pytest.approx(0.5, abs=0.004)
+
+
+def test_lockstep_fit_reads_a_flipped_dac_sign():
+    rng = np.random.default_rng(1)
+    vin = 0.25 * np.sin(np.arange(257) * 0.05)
+    bits = rng.choice([-1.0, 1.0], size=257)
+    v1 = np.concatenate([[0.0], np.cumsum(0.5 * vin[:-1] + 0.25 * bits[1:])])
+    figures = modulator.lockstep_fit(vin, bits, v1)
+    assert figures["dac_weight_v"] == pytest.approx(-0.25, abs=1e-9)
+    assert figures["input_weight"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_lockstep_fit_with_y_one_cycle_late_leaves_a_large_residual(tmp_path):
+    figures = modulator.sine_figures(weighted_record(tmp_path / "a.txt", 0.5, 0.25, y_shift=1), 40, 256, 20e3)
+    assert figures["fit_residual_mv"] > 20
+
+
+def test_lockstep_fit_of_a_dc_input_fails():
+    vin = np.full(256, 0.125)
+    bits = np.tile([1.0, -1.0, -1.0, -1.0], 64)
+    with pytest.raises(wave.MeasureError):
+        modulator.lockstep_fit(vin, bits, np.zeros(256))
+
+
+def test_lockstep_fit_of_a_short_record_fails(tmp_path):
+    with pytest.raises(wave.MeasureError):
+        modulator.sine_figures(weighted_record(tmp_path / "a.txt", 0.5, 0.25, cycles=200), 40, 256, 20e3)
+
+
+def test_lockstep_fit_of_a_garbled_record_fails(tests_dir):
+    with pytest.raises(wave.MeasureError):
+        modulator.sine_figures(str(tests_dir / "cases" / "garbled_wrdata.txt"), 40, 256, 20e3)
