@@ -251,6 +251,97 @@ Crossed corners
    0.67 µm. The case stays as the rows of ``signoff/clkgen_crossed.toml``,
    which CI runs, and its edge row is on the pending list.
 
+   The custom-gate clock generator below meets that row: the fastest edge at
+   fs 1.32 V 0 °C is 1.12 ns (P1 falling), with an overlap margin of
+   1.09 ns and a smallest gap of 2.04 ns.
+
+Custom gates in place of the kit cells
+   The kit-cell clock generator had 106 transistors, about 30 of its nodes
+   switched after each CLK edge, and the last phase line followed the edge
+   through about fifteen gates. It now has 76 transistors of its own and one
+   MIM capacitor. Each phase line is driven by a two-input gate at
+   L = 0.5 µm whose inputs are the buffered clock and one node that senses
+   the other phase, so the phase lines come straight after the sensing.
+   P1 and P1B wait for a NOR4 of P2, DP and DN and a NAND3 of their
+   complements (e2). P2 and P2B wait for P1D low and P1DB high (e1, with a
+   13.5 fF MIM capacitor that sets most of that gap). P1DB and P1D are
+   long-channel inverters of P1 and P1B, so P1 opens first. The DAC selects
+   are NOR2 and NAND2 gates of Y and of sd, an inverter of P2 with a weak
+   1 µm NMOS, so they rise only after sd has fallen slowly and fall only
+   after P2 has fallen. CKC is a minimum-length inverter of P1. No node holds
+   a state: CLK low forces phase 1 off and phase 2 follows, and CLK high does
+   the reverse. About 19 nodes switch after each CLK edge (20 when Y
+   changes), and the last phase line follows the edge through about nine
+   gates.
+
+Gap of the first custom sizing
+   The first sizing sensed the end of phase 1 through one inverter and a
+   NOR2, and gave a gap of 1.44 ns and an overlap margin of 0.56 ns at ff
+   1.32 V 0 °C. P1B and P2B rose in 0.96 and 0.99 ns there. A MIM capacitor
+   on e1 and narrower P1B and P2B pull-ups gave 1.93 ns and 1.04 ns.
+
+Comparator clock and a stop in cycle 15
+   With CKC from an inverter at L = 0.3 µm, whose edge followed the 1.5 ns
+   fall of P1, a 64-cycle mod_dc at tt (decks before the breakpoint comb)
+   stopped with 'timestep too small' in cycle 15, 2.5 ns after the CLK
+   fall. The stop came at the same time point when run again, while the
+   StrongARM regenerated with its tail gate still rising. CKC now comes from
+   a minimum-length inverter, as sharp as the kit inverter that drove it
+   before, and the same run went through its 64 cycles. One run says little
+   about the stall rate; the census is the test.
+
+Slower internal gates
+   Gates at L = 1 µm for the clock buffers, the sense inverters and the Y
+   inverter saved only 1.4% of the Newton iterations of 24 cycles of mod_dc
+   at tt, and made the gap at ss 1.08 V 85 °C 5.22 ns and the select delay
+   11.1 ns. Only the select enable and the Y inverter kept the long
+   channels, the select delay NMOS was widened, and the e1 capacitor cut.
+
+Bottom-plate order in phase 2
+   The kit-cell clock generator held P2 on until the DAC selects had
+   fallen, so their channel charge, which depends on Y, went into Ci1. The
+   selects now fall after P2: the clkgen bench prints p2_lead_ns, the time
+   from P2 falling through mid-swing to the first select line (DP or DN
+   falling, or its complement rising) through mid-swing. It is 1.53 to
+   2.98 ns at the 12 conditions, against −1.35 to −2.14 ns for the kit-cell
+   design at tt. The selects still rise late: y_lead_ns, the time from the
+   last change of Y to the select crossing mid-swing, is 3.77 ns at ff
+   1.32 V 0 °C and 7.20 ns at ss 1.08 V 85 °C.
+
+Run time with the breakpoint comb
+   Newton iterations of mod_dc at tt over 64 clock periods (ncycles 64, of
+   which the first three are the powered-down start), from ngspice's rusage
+   on the whole-modulator decks with the breakpoint comb:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Clock generator
+        - Iterations per clock
+        - Accepted and rejected time points per clock
+      * - Kit cells
+        - 1,605 (1,635 over cycles 33 to 64)
+        - 463 and 41
+      * - Custom gates
+        - 1,344 (1,356 over cycles 33 to 64)
+        - 418 and 16
+      * - Ideal phase sources on the comb's grid, scratch run
+        - 1,262
+        - 402 and 12
+
+   The last row replaces the clock generator by PULSE sources with 2 ns
+   ramps whose corners fall on the comb's breakpoints and by behavioural
+   selects, so it is the cost of the rest of the modulator with these
+   decks. The custom gates come within 6% of it. About 340 of the accepted
+   points per clock lie in the 32 ns that the comb covers, because after each
+   breakpoint the integration restarts with short steps, and about 80 more
+   are the 2 ns limit over the rest of the cycle. About 900 iterations per
+   clock cannot be reached in the clock generator with this comb. On the
+   decks before the comb and the powered-down start (operating point at
+   t = 0), an earlier sizing of the custom gates took 959 iterations per
+   clock against 1,348 for the kit cells, with 202 and 47 accepted and
+   rejected points per clock against 245 and 74.
+
 comparator
 ----------
 

@@ -45,17 +45,21 @@ The project adds rows of its own for the clock generator and the booster loops:
 
 | Row | Limit | Measured (schematic) | Status |
 |---|---|---|---|
-| fastest 10–90% edge of a switch-gate phase | ≥ 1.0 ns | 1.04 to 1.91 ns at 12 | met |
-| time between one phase leaving conduction and the other entering it, 0.25 V from the rail | ≥ 0.5 ns | 1.08 to 3.47 ns at 12 | met |
-| non-overlap gap at mid-swing | 1.5 to 5 ns | 1.87 to 4.84 ns at 12 | met |
-| clock generator supply current | ≤ 40 µA | 6.1 to 9.3 µA at 12 | met |
+| fastest 10–90% edge of a switch-gate phase | ≥ 1.0 ns | 1.09 to 1.86 ns at 12 | met |
+| time between one phase leaving conduction and the other entering it, 0.25 V from the rail | ≥ 0.5 ns | 0.88 to 2.64 ns at 12 | met |
+| non-overlap gap at mid-swing | 1.5 to 5 ns | 1.80 to 4.21 ns at 12 | met |
+| clock generator supply current | ≤ 40 µA | 4.8 to 7.3 µA at 12 | met |
 | ota1 NMOS- and PMOS-cascode booster loop margins | ≥ 45° | 63.2 to 65.5° and 83.6 to 98.2° at 12 | met |
 | ota2 NMOS-cascode booster loop margin | ≥ 45° | 61.3 to 64.9° at 12 | met |
 | ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 8.4 to 25.4 ns at 12 | met |
-| fastest phase edge at fs, 1.32 V, 0 °C (`signoff/clkgen_crossed.toml`) | ≥ 1.0 ns | 0.968 ns (P1DB falling) | missed |
-| phase overlap margin and smallest gap at fs, 1.32 V, 0 °C | ≥ 0.5 ns, ≥ 1.5 ns | 1.38 ns, 2.21 ns | met |
+| fastest phase edge at fs, 1.32 V, 0 °C (`signoff/clkgen_crossed.toml`) | ≥ 1.0 ns | 1.12 ns (P1 falling) | met |
+| phase overlap margin and smallest gap at fs, 1.32 V, 0 °C | ≥ 0.5 ns, ≥ 1.5 ns | 1.09 ns, 2.04 ns | met |
 
-The booster loops have 9.2 to 25.6 dB of loop gain at 100 kHz in ota1.
+The booster loops have 9.2 to 25.6 dB of loop gain at 100 kHz in ota1. The clock generator
+rows come from `signoff sim` runs of the clkgen bench on the custom-gate clock generator
+(schematic), not yet from a CI run. That bench also prints the time by which P2 opens
+before the DAC selects (1.53 to 2.98 ns at the 12 conditions) and the time from the last
+change of Y to the selects rising (3.77 to 7.20 ns).
 
 ## Ports
 
@@ -98,7 +102,7 @@ ota2_ac, int1_settle) outside CI at the crossed corners of `benches/crossed.toml
 transistors with fast passives, fast transistors with slow passives, and the kit's sf and
 fs corners, each at 1.08 V and 85 °C and at 1.32 V and 0 °C. The one crossing that failed,
 fs at 1.32 V and 0 °C, is kept in CI as the clock generator rows of
-`signoff/clkgen_crossed.toml`; its edge row is still missed and stands in the pending list.
+`signoff/clkgen_crossed.toml`, which the custom-gate clock generator meets.
 `signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the list in `signoff/pending`, which `.ci/run` prints, so
 the design is not signed off while that list holds a row. `.ci/run` installs what it
@@ -111,7 +115,7 @@ on SIGNOFF FAIL or ERROR.
 |---|---|
 | cells/ | one SPICE subcircuit per block (bias, clkgen, ota1, ota2, comparator) and the wiring of int1, int2 and the modulator (sdm2) |
 | benches/ | ngspice decks, one per bench of the sign-off configuration, their shared rigs, and the crossed-corner configuration of make crossed |
-| scripts/ | measurements made outside ngspice (bitstream mean and sine fit, settling and booster recovery, noise folding) and the stall census |
+| scripts/ | measurements made outside ngspice (bitstream mean and sine fit, settling and booster recovery, noise folding, clock phase edges, gaps and overlap) and the stall census |
 | tests/ | tests of those measurements, and their input cases |
 | signoff/ | the sign-off configurations (the modulator and the clock generator at its crossed corner), the locked limits and the pending list |
 | doc/ | the design review and the design notes |
