@@ -306,7 +306,12 @@ Bottom-plate order in phase 2
    2.98 ns at the 12 conditions, against −1.35 to −2.14 ns for the kit-cell
    design at tt. The selects still rise late: y_lead_ns, the time from the
    last change of Y to the select crossing mid-swing, is 3.77 ns at ff
-   1.32 V 0 °C and 7.20 ns at ss 1.08 V 85 °C.
+   1.32 V 0 °C and 7.20 ns at ss 1.08 V 85 °C, against 2.93 and 6.58 ns
+   for the kit-cell design. A fit of int1's step in the 64-cycle mod_dc
+   runs, dv1 = c − b·Y over cycles 20 to 60, gives a DAC weight b of
+   0.2496 V at tt (0.2497 V at ss, 0.2496 V at ff), against 0.2551 V for the
+   kit-cell design at tt, and the residual of the fit fell from 0.044 to
+   0.010 mV at tt.
 
 Run time with the breakpoint comb
    Newton iterations of mod_dc at tt over 64 clock periods (ncycles 64, of
