@@ -287,19 +287,19 @@ def test_steady_y_fails():
         phases.figures(time, cols)
 
 
-def test_script_reads_a_record(tmp_path):
+def test_script_reads_a_record(tmp_path, tests_dir):
     path = write(tmp_path / "clkgen.txt", *record())
     result = subprocess.run([sys.executable, "scripts/clock_phases.py", "--file", str(path)],
-                            capture_output=True, text=True, cwd=pytest_root())
+                            capture_output=True, text=True, cwd=tests_dir.parent)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(printed["gap_ns"]) == pytest.approx(2.75, abs=2e-3)
     assert float(printed["clkgen_ua"]) == pytest.approx(8.0, rel=1e-6)
 
 
-def test_missing_record_fails(tmp_path):
+def test_missing_record_fails(tmp_path, tests_dir):
     result = subprocess.run([sys.executable, "scripts/clock_phases.py", "--file", str(tmp_path / "none.txt")],
-                            capture_output=True, text=True, cwd=pytest_root())
+                            capture_output=True, text=True, cwd=tests_dir.parent)
     assert result.returncode != 0
     assert " = " not in result.stdout
 
@@ -333,8 +333,3 @@ def test_missing_column_fails(tmp_path):
 def test_garbled_case_fails(tests_dir):
     with pytest.raises(wave.MeasureError):
         wave.read_wrdata(tests_dir / "cases" / "garbled_wrdata.txt", phases.COLUMNS)
-
-
-def pytest_root():
-    import pathlib
-    return pathlib.Path(__file__).parent.parent
