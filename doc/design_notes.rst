@@ -436,9 +436,9 @@ Stalls of the whole-modulator transient
    rshunt, cshunt, vntol, abstol and itl4 did not help. The phase drivers
    are now long-channel inverters (see the clock generator notes).
 
-   The stall census (``make census``) runs mod_dc at tt for 64 cycles from
-   eight DC inputs, 0.1250 V to 0.1257 V in steps of 0.1 mV, and counts the
-   runs that reach their end. Its counts:
+   The first stall census ran mod_dc at tt for 64 cycles from eight DC
+   inputs, 0.1250 V to 0.1257 V in steps of 0.1 mV, and counted the runs
+   that reached their end. Its counts:
 
    .. list-table::
       :header-rows: 1
@@ -561,3 +561,73 @@ Run time of the whole modulator
    whole-modulator decks) the eight whole-modulator runs took 11,290 and
    10,160 CPU-s and the whole CI runs 14,343 and 13,396 CPU-s, so run times
    vary by about 10% from run to run on this machine.
+
+Powered-down start and breakpoint comb
+   The whole-modulator decks solved an operating point at t = 0, which
+   failed for one of eight DC inputs 0.1 mV apart (gmin stepping, source
+   stepping and the transient fallback, with a singular matrix in the clock
+   logic), and they had no breakpoints of their own, so a step across a gate
+   edge of the clock logic could stop the transient. They now start powered
+   down: the transient runs with uic from every node at 0 V, VDD, the
+   references and the inputs ramp from 0 V in 0.5 µs, the clock starts at
+   cycle 3 and RST is held to cycle 12. The bias start-up, RST and the CMFB
+   bring the circuit up. Eight PULSE sources in series on a dummy node, each
+   with 0.5 ns rise, width and fall and a period of half a clock, put a
+   breakpoint every 0.5 ns from 0.5 to 16 ns after each CLK edge, and the
+   CLK source marks the edge itself. In a 24-cycle scratch run at tt the
+   record had a time point at each of the 33 comb points after every edge.
+   The runs are 299 cycles long, with the 256-cycle window and the power
+   window from cycle 43, which is the 40th rising CLK edge of the record.
+
+   After RST falls the common mode of v1 rises to 656 mV by cycle 20 and
+   settles at 602.7 mV by about cycle 50. At cycle 43 it is 605.2 mV (mod_dc
+   at tt). The first full runs at tt (schematic, ``signoff sim``) gave a
+   bitstream mean of 0.250 with a v1 mean of 122.5 mV, a sine gain of
+   -0.19 dB and 0.725 mW. The lockstep fit of int1's step over the sine
+   window gave an input weight of 0.4990, a DAC weight of 0.2551 V and a
+   residual of 0.034 mV rms. The runs took 1,629 and 1,622 Newton iterations
+   per clock over about 465 accepted and 43 rejected time points, against
+   1,342 over 246 and 73 for the decks without the comb.
+
+   The stall census (``make census``) now runs mod_dc and mod_sine at full
+   length from slightly different inputs (DC inputs from 0.1250 V and
+   amplitudes from 0.2500 V, in steps of 0.1 mV) and counts failed starts
+   beside the stops. Its counts on these decks (schematic, ``-j 3``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck and corner
+        - Runs through
+        - Stops and failed starts
+        - Newton iterations per clock
+      * - mod_dc at tt, 4 runs
+        - 4 of 4
+        - none
+        - 1,629 to 1,632
+      * - mod_sine at tt, 4 runs
+        - 4 of 4
+        - none
+        - 1,622 to 1,623
+
+Known answer of the loop-margin measurement
+   The first test amplifier of the ota1_ac measurement was a transconductor
+   with 500 kΩ outputs and a common mode set by an ideal source from CMC.
+   In the held .op it landed with VCMO at -0.13 V and both outputs near
+   -0.81 V, where the switches on the outputs conduct, so the Newton steps
+   on the CMFB hold found no slope and ran to hundreds of volts, and the
+   deck stopped without figures. The test amplifier in tests/cases now
+   holds each output between the rails behind 100 Ω, takes its common-mode
+   reference from VCMO, and draws its bias current through the same PMOS
+   diode as ota1. Its held .op still fails gmin and source stepping and is
+   found by the transient fallback, which makes one run take about 6 CPU
+   minutes, but it lands within 0.6 mV of the settled summing nodes. The
+   bench reads the sign of a loop from its real part at 3 MHz, so the test
+   amplifier has its first pole at 300 kHz and its second at 50 MHz, which
+   keeps the lag at 3 MHz below 90°. With a gain of 100 the run printed
+   39.999 dB, a phase margin of 71.52° and a common-mode margin of 96.59°,
+   against 40.00 dB, 71.54° and 96.51° computed from the elements and the
+   phase-2 network. A loop that lags more than 90° at 3 MHz, as a second
+   pole below about 50 MHz can make it, is reported as positive feedback
+   although its margin may be positive. The loop of ota1 lags 81.8° there
+   (tt, 1.08 V, 0 °C).

@@ -90,9 +90,12 @@ On a fresh machine:
     make test    # the unit tests, then signoff run on every configuration in signoff/
 
 `make bench BENCH=ota1_ac CORNER=ss` runs one bench at one corner while you design.
-`make census` runs the stall census of the whole-modulator transient, outside CI: mod_dc at
-tt for 64 cycles from eight DC inputs 0.1 mV apart, one run folder per worker, and prints
-how many runs reach their end, where the others stopped and the CPU time per clock.
+`make census` runs the stall census of the whole-modulator transient, outside CI: full-length
+runs of mod_dc from DC inputs 0.1250 V upward in 0.1 mV steps and of mod_sine from amplitudes
+0.2500 V upward in 0.1 mV steps, four of each at tt unless you give `CORNER=tt,ss,ff`,
+`RUNS=2` or `JOBS=3`, one run folder per run under build/census. It prints the runs that
+went through, the clock cycle and edge of each stop, the failed starts, and the CPU time
+and Newton iterations per clock that ngspice's `rusage` reports.
 `make crossed` runs each block's shortest bench (bias_startup, clkgen, comparator, ota1_ac,
 ota2_ac, int1_settle) outside CI at the crossed corners of `benches/crossed.toml`: slow
 transistors with fast passives, fast transistors with slow passives, and the kit's sf and
@@ -118,15 +121,21 @@ on SIGNOFF FAIL or ERROR.
 
 ## Simulation cost
 
-The whole-modulator transient costs about 3.9 CPU-s per clock at tt: a full mod_dc run of
-296 cycles took 1,155 CPU-s with one other run on the machine (schematic, ngspice 45 with
-KLU, reltol 1e-3 and a 2 ns step limit). That is almost four times the 1 CPU-s per clock
-of the plan. About 300 PSP transistors are evaluated at some 250 accepted and 70 rejected
-time points per clock, with about 4.5 Newton iterations each, because the events of the
-clock generator and the comparator after each CLK edge force short steps. Looser step
-control (trtol 20, reltol 2e-3, a 5 ns step limit, a charge tolerance of 1e-13) let the
-transient stop with 'timestep too small', and the trapezoidal method rang from step to
-step; see the design notes.
+The whole-modulator transient costs about 1,630 Newton iterations per clock at tt: a full
+mod_dc run of 299 cycles took 487,073 iterations over 138,965 accepted and 12,961 rejected
+time points, and 1,726 CPU-s while other runs shared the machine (schematic,
+ngspice 45 with KLU, reltol 1e-3 and a 2 ns step limit, `signoff sim` of the census at tt).
+That is about four times the 1 CPU-s per clock of the plan. About 300 PSP transistors are
+evaluated at every time point, and most points fall after the CLK edges, where the events
+of the clock generator and the comparator and the breakpoint comb of the decks force short
+steps. Without the comb the same design took about 1,340 iterations per clock, but a step
+across a gate edge could stop the transient. Looser step control (trtol 20, reltol 2e-3,
+a 5 ns step limit, a charge tolerance of 1e-13) let the transient stop with 'timestep too
+small', and the trapezoidal method rang from step to step; see the design notes.
+
+The planted swap of phase 1 and phase 2 at int1 (`tests/faults/swapped_phase.patch`) reruns
+int1_settle at the 12 conditions in a patched copy, where every run refuses the step (-0.1 mV
+against +500 mV); those 12 runs took 836 s on one core.
 
 The block rigs (ota1_ac, ota2_ac, int1_settle and int1_noise) start at the integrator's
 operating point. ota1_ac, ota2_ac and int1_noise run 2 clock cycles before the held phase 2,
