@@ -609,6 +609,21 @@ Powered-down start and breakpoint comb
         - 4 of 4
         - none
         - 1,622 to 1,623
+      * - mod_dc at ss, 1 run
+        - 1 of 1
+        - none
+        - 1,612
+      * - mod_dc at ff, 1 run
+        - 1 of 1
+        - none
+        - 1,644
+
+   That is 2,990 clocks without a stop or a failed start. mod_sine at ss
+   and ff was not run yet. The tt runs gave a bitstream mean of 0.250 in
+   each mod_dc run (v1 mean 122.5 to 125.0 mV), and in each mod_sine run a
+   sine gain of -0.19 dB, 0.725 mW, an input weight of 0.4990, a DAC weight
+   of 0.2551 V and a fit residual of 0.028 to 0.034 mV. At ss and ff the
+   bitstream mean was 0.250 and 0.242.
 
 Known answer of the loop-margin measurement
    The first test amplifier of the ota1_ac measurement was a transconductor
