@@ -40,10 +40,14 @@ XMp1bp1 P1B ck VDD VDD sg13_lv_pmos w=0.9u l=0.5u ; 1.09 ns rise at ff 1.32 V 0 
 XMp1bp2 P1B e2 VDD VDD sg13_lv_pmos w=0.9u l=0.5u ; as XMp1bp1
 
 * Clock the comparator from phase 1
-* A minimum-length inverter keeps the tail edge sharp. With an L 0.3u inverter the
-* tail was still opening during regeneration, where one whole-modulator run stopped.
-XMckcn CKC P1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ; sharp edge on the comparator tail and reset gates plus wire
-XMckcp CKC P1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ; as XMckcn
+* CKC is the phase-1 complement from its own minimum-length gate, so it rises with
+* the buffered clock, before P1 falls, and the comparator regenerates while the
+* phase lines are still. Fed from P1 instead, it rose with P1's slow edge, and the
+* whole-modulator transient stopped while the comparator resolved a 72 uV input.
+XMckcn1 CKC ck ckca VSS sg13_lv_nmos w=1.5u l=0.13u ; sharp edge on the comparator tail and reset gates plus wire, in series
+XMckcn2 ckca e2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; as XMckcn1
+XMckcp1 CKC ck VDD VDD sg13_lv_pmos w=1.12u l=0.13u ; as the kit's minimum inverter
+XMckcp2 CKC e2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ; as XMckcp1
 
 * Delay phase 1 for bottom-plate sampling
 * P1D and P1DB follow P1B and P1 through long-channel inverters, so P1 opens first.
