@@ -30,8 +30,8 @@ XMe2in e2n e2 VSS VSS sg13_lv_nmos w=0.4u l=0.5u ; drives the P1 gate, about 20 
 XMe2ip e2n e2 VDD VDD sg13_lv_pmos w=0.8u l=0.5u ; about equal rise and fall
 
 * Drive phase 1 and its complement
-XMp1n1 P1 ckb VSS VSS sg13_lv_nmos w=0.31u l=0.5u ; 1.09 ns fall at ff 1.32 V 0 C on about 95 fF
-XMp1n2 P1 e2n VSS VSS sg13_lv_nmos w=0.31u l=0.5u ; as XMp1n1
+XMp1n1 P1 ckb VSS VSS sg13_lv_nmos w=0.28u l=0.5u ; 1.09 ns fall at ff 1.32 V 0 C on about 90 fF
+XMp1n2 P1 e2n VSS VSS sg13_lv_nmos w=0.28u l=0.5u ; as XMp1n1
 XMp1p1 P1 ckb p1a VDD sg13_lv_pmos w=3u l=0.5u ; 1.17 ns rise at ff 1.32 V 0 C in series with XMp1p2
 XMp1p2 p1a e2n VDD VDD sg13_lv_pmos w=3u l=0.5u ; as XMp1p1
 XMp1bn1 P1B ck p1ba VSS sg13_lv_nmos w=0.46u l=0.5u ; 1.35 ns fall at ff 1.32 V 0 C on about 65 fF, in series
@@ -45,9 +45,9 @@ XMp1bp2 P1B e2 VDD VDD sg13_lv_pmos w=0.9u l=0.5u ; as XMp1bp1
 * phase lines are still. Fed from P1 instead, it rose with P1's slow edge, and the
 * whole-modulator transient stopped while the comparator resolved a 72 uV input.
 XMckcn1 CKC ck ckca VSS sg13_lv_nmos w=1.5u l=0.13u ; sharp edge on the comparator tail and reset gates plus wire, in series
-XMckcn2 ckca e2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; as XMckcn1
+XMckcn2 ckca e2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; small load on e2, which only starts the reset
 XMckcp1 CKC ck VDD VDD sg13_lv_pmos w=1.12u l=0.13u ; as the kit's minimum inverter
-XMckcp2 CKC e2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ; as XMckcp1
+XMckcp2 CKC e2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; minimum, holds CKC high from the CLK rise until phase 2 is off
 
 * Delay phase 1 for bottom-plate sampling
 * P1D and P1DB follow P1B and P1 through long-channel inverters, so P1 opens first.

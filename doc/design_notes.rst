@@ -258,7 +258,7 @@ Crossed corners
 Custom gates in place of the kit cells
    The kit-cell clock generator had 106 transistors, about 30 of its nodes
    switched after each CLK edge, and the last phase line followed the edge
-   through about fifteen gates. It now has 76 transistors of its own and one
+   through about fifteen gates. It now has 78 transistors of its own and one
    MIM capacitor. Each phase line is driven by a two-input gate at
    L = 0.5 µm whose inputs are the buffered clock and one node that senses
    the other phase, so the phase lines come straight after the sensing.
@@ -268,11 +268,11 @@ Custom gates in place of the kit cells
    long-channel inverters of P1 and P1B, so P1 opens first. The DAC selects
    are NOR2 and NAND2 gates of Y and of sd, an inverter of P2 with a weak
    1 µm NMOS, so they rise only after sd has fallen slowly and fall only
-   after P2 has fallen. CKC is a minimum-length inverter of P1. No node holds
-   a state: CLK low forces phase 1 off and phase 2 follows, and CLK high does
-   the reverse. About 19 nodes switch after each CLK edge (20 when Y
-   changes), and the last phase line follows the edge through about nine
-   gates.
+   after P2 has fallen. CKC is a minimum-length NAND of the buffered clock
+   and e2, the same function as P1B. No node holds a state: CLK low forces
+   phase 1 off and phase 2 follows, and CLK high does the reverse. About 20
+   nodes switch after each CLK edge (21 when Y changes), and the last phase
+   line follows the edge through about nine gates.
 
 Gap of the first custom sizing
    The first sizing sensed the end of phase 1 through one inverter and a
@@ -280,15 +280,24 @@ Gap of the first custom sizing
    1.32 V 0 °C. P1B and P2B rose in 0.96 and 0.99 ns there. A MIM capacitor
    on e1 and narrower P1B and P2B pull-ups gave 1.93 ns and 1.04 ns.
 
-Comparator clock and a stop in cycle 15
+Comparator clock and two stops
    With CKC from an inverter at L = 0.3 µm, whose edge followed the 1.5 ns
    fall of P1, a 64-cycle mod_dc at tt (decks before the breakpoint comb)
    stopped with 'timestep too small' in cycle 15, 2.5 ns after the CLK
    fall. The stop came at the same time point when run again, while the
-   StrongARM regenerated with its tail gate still rising. CKC now comes from
-   a minimum-length inverter, as sharp as the kit inverter that drove it
-   before, and the same run went through its 64 cycles. One run says little
-   about the stall rate; the census is the test.
+   StrongARM regenerated with its tail gate still rising. With CKC from a
+   minimum-length inverter of P1 the same run went through its 64 cycles,
+   and so did 64-cycle mod_dc runs at tt, ss and ff on the decks with the
+   comb and a full 299-cycle mod_dc at tt. A full mod_sine at tt then
+   stopped in cycle 12, 2.7 ns after the CLK fall, at the first decision
+   after RST. There v2 is only 72 µV, because the selects no longer put
+   Y-dependent charge into the integrators as they come out of reset (the
+   kit-cell design left 3.9 mV there), so the comparator regenerated slowly
+   while its tail gate followed P1's 1.3 ns fall. CKC now comes from its own
+   minimum-length NAND of ck and e2, so it rises sharply with the buffered
+   clock before P1 starts to fall, and the first 14 cycles of the same run
+   then went through. One run says little about the stall rate; the census
+   is the test.
 
 Slower internal gates
    Gates at L = 1 µm for the clock buffers, the sense inverters and the Y
