@@ -30,13 +30,13 @@ XMe2in e2n e2 VSS VSS sg13_lv_nmos w=0.4u l=0.5u ; drives the P1 gate, about 20 
 XMe2ip e2n e2 VDD VDD sg13_lv_pmos w=0.8u l=0.5u ; about equal rise and fall
 
 * Drive phase 1 and its complement
-XMp1n1 P1 ckb VSS VSS sg13_lv_nmos w=0.28u l=0.5u ; 1.09 ns fall at ff 1.32 V 0 C on about 90 fF
+XMp1n1 P1 ckb VSS VSS sg13_lv_nmos w=0.28u l=0.5u ; 1.14 ns fall at ff 1.32 V 0 C on about 90 fF
 XMp1n2 P1 e2n VSS VSS sg13_lv_nmos w=0.28u l=0.5u ; as XMp1n1
-XMp1p1 P1 ckb p1a VDD sg13_lv_pmos w=3u l=0.5u ; 1.17 ns rise at ff 1.32 V 0 C in series with XMp1p2
+XMp1p1 P1 ckb p1a VDD sg13_lv_pmos w=3u l=0.5u ; 1.11 ns rise at ff 1.32 V 0 C in series with XMp1p2
 XMp1p2 p1a e2n VDD VDD sg13_lv_pmos w=3u l=0.5u ; as XMp1p1
-XMp1bn1 P1B ck p1ba VSS sg13_lv_nmos w=0.46u l=0.5u ; 1.35 ns fall at ff 1.32 V 0 C on about 65 fF, in series
+XMp1bn1 P1B ck p1ba VSS sg13_lv_nmos w=0.46u l=0.5u ; 1.39 ns fall at ff 1.32 V 0 C on about 65 fF, in series
 XMp1bn2 p1ba e2 VSS VSS sg13_lv_nmos w=0.46u l=0.5u ; as XMp1bn1
-XMp1bp1 P1B ck VDD VDD sg13_lv_pmos w=0.9u l=0.5u ; 1.09 ns rise at ff 1.32 V 0 C
+XMp1bp1 P1B ck VDD VDD sg13_lv_pmos w=0.9u l=0.5u ; 1.10 ns rise at ff 1.32 V 0 C
 XMp1bp2 P1B e2 VDD VDD sg13_lv_pmos w=0.9u l=0.5u ; as XMp1bp1
 
 * Clock the comparator from phase 1
@@ -52,9 +52,9 @@ XMckcp2 CKC e2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; minimum, holds CKC high fro
 * Delay phase 1 for bottom-plate sampling
 * P1D and P1DB follow P1B and P1 through long-channel inverters, so P1 opens first.
 XMp1dn P1D P1B VSS VSS sg13_lv_nmos w=0.41u l=1u ; 1.15 ns fall at ff 1.32 V 0 C on about 61 fF
-XMp1dp P1D P1B VDD VDD sg13_lv_pmos w=1.89u l=1u ; 1.54 ns rise at ff 1.32 V 0 C
-XMp1dbn P1DB P1 VSS VSS sg13_lv_nmos w=0.62u l=1u ; 1.33 ns fall at ff 1.32 V 0 C on about 93 fF
-XMp1dbp P1DB P1 VDD VDD sg13_lv_pmos w=2.52u l=1u ; 1.41 ns rise at ff 1.32 V 0 C
+XMp1dp P1D P1B VDD VDD sg13_lv_pmos w=1.89u l=1u ; 1.55 ns rise at ff 1.32 V 0 C
+XMp1dbn P1DB P1 VSS VSS sg13_lv_nmos w=0.62u l=1u ; 1.32 ns fall at ff 1.32 V 0 C on about 93 fF
+XMp1dbp P1DB P1 VDD VDD sg13_lv_pmos w=2.52u l=1u ; 1.42 ns rise at ff 1.32 V 0 C
 
 * Sense the end of phase 1
 XMun u P1DB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; minimum, drives two small gates
@@ -63,7 +63,7 @@ XMe1p1 e1 P1D e1a VDD sg13_lv_pmos w=0.6u l=0.5u ; weak, charges Ce1 for most of
 XMe1p2 e1a u VDD VDD sg13_lv_pmos w=0.6u l=0.5u ; as XMe1p1, in series
 XMe1n1 e1 P1D VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; minimum, either line on pulls e1 low
 XMe1n2 e1 u VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; as XMe1n1
-XCe1 e1 VSS cap_cmim w=3u l=3u ; 13.5 fF, gap 1.80 ns at ff 1.32 V 0 C and 4.20 ns at ss 1.08 V 85 C
+XCe1 e1 VSS cap_cmim w=3u l=3u ; 13.5 fF, gap 1.80 ns at ff 1.32 V 0 C and 4.18 ns at ss 1.08 V 85 C
 XMe1in e1n e1 VSS VSS sg13_lv_nmos w=0.4u l=0.5u ; drives the P2 gate, about 15 fF
 XMe1ip e1n e1 VDD VDD sg13_lv_pmos w=0.8u l=0.5u ; about equal rise and fall
 
@@ -74,13 +74,13 @@ XMp2p1 P2 ck p2a VDD sg13_lv_pmos w=2.1u l=0.5u ; 1.64 ns rise at ff 1.32 V 0 C 
 XMp2p2 p2a e1n VDD VDD sg13_lv_pmos w=2.1u l=0.5u ; as XMp2p1
 XMp2bn1 P2B ckb p2ba VSS sg13_lv_nmos w=0.27u l=0.5u ; 1.42 ns fall at ff 1.32 V 0 C on about 38 fF, in series
 XMp2bn2 p2ba e1 VSS VSS sg13_lv_nmos w=0.27u l=0.5u ; as XMp2bn1
-XMp2bp1 P2B ckb VDD VDD sg13_lv_pmos w=0.52u l=0.5u ; 1.12 ns rise at ff 1.32 V 0 C
+XMp2bp1 P2B ckb VDD VDD sg13_lv_pmos w=0.52u l=0.5u ; 1.13 ns rise at ff 1.32 V 0 C
 XMp2bp2 P2B e1 VDD VDD sg13_lv_pmos w=0.52u l=0.5u ; as XMp2bp1
 
 * Delay the DAC selects behind P2
 * sd falls slowly once P2 is high, so the selects wait for Y, and rises as soon as P2
 * falls, so P2 opens before the selects and their channel charge stays out of Ci1.
-XMsdn sd P2 VSS VSS sg13_lv_nmos w=0.8u l=1u ; weak, selects rise 3.8 ns or more after Y settles
+XMsdn sd P2 VSS VSS sg13_lv_nmos w=0.8u l=1u ; weak, selects rise 4.5 ns or more after Y settles
 XMsdp sd P2 VDD VDD sg13_lv_pmos w=2u l=0.5u ; selects open 1.5 ns or more after P2
 XMsen se sd VSS VSS sg13_lv_nmos w=0.4u l=1u ; long, a soft edge on the complement gates
 XMsep se sd VDD VDD sg13_lv_pmos w=1.6u l=1u ; about equal rise and fall

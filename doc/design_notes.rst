@@ -252,8 +252,8 @@ Crossed corners
    which CI runs, and its edge row is on the pending list.
 
    The custom-gate clock generator below meets that row: the fastest edge at
-   fs 1.32 V 0 °C is 1.12 ns (P1 falling), with an overlap margin of
-   1.09 ns and a smallest gap of 2.04 ns.
+   fs 1.32 V 0 °C is 1.16 ns, with an overlap margin of 1.08 ns and a
+   smallest gap of 2.05 ns.
 
 Custom gates in place of the kit cells
    The kit-cell clock generator had 106 transistors, about 30 of its nodes
@@ -312,10 +312,10 @@ Bottom-plate order in phase 2
    selects now fall after P2: the clkgen bench prints p2_lead_ns, the time
    from P2 falling through mid-swing to the first select line (DP or DN
    falling, or its complement rising) through mid-swing. It is 1.53 to
-   2.98 ns at the 12 conditions, against −1.35 to −2.14 ns for the kit-cell
+   2.99 ns at the 12 conditions, against −1.35 to −2.14 ns for the kit-cell
    design at tt. The selects still rise late: y_lead_ns, the time from the
-   last change of Y to the select crossing mid-swing, is 3.77 ns at ff
-   1.32 V 0 °C and 7.20 ns at ss 1.08 V 85 °C, against 2.93 and 6.58 ns
+   last change of Y to the select crossing mid-swing, is 4.49 ns at ff
+   1.32 V 0 °C and 8.81 ns at ss 1.08 V 85 °C, against 2.93 and 6.58 ns
    for the kit-cell design. A fit of int1's step in the 64-cycle mod_dc
    runs, dv1 = c − b·Y over cycles 20 to 60, gives a DAC weight b of
    0.2496 V at tt (0.2497 V at ss, 0.2496 V at ff), against 0.2551 V for the

@@ -45,21 +45,21 @@ The project adds rows of its own for the clock generator and the booster loops:
 
 | Row | Limit | Measured (schematic) | Status |
 |---|---|---|---|
-| fastest 10–90% edge of a switch-gate phase | ≥ 1.0 ns | 1.09 to 1.86 ns at 12 | met |
-| time between one phase leaving conduction and the other entering it, 0.25 V from the rail | ≥ 0.5 ns | 0.88 to 2.64 ns at 12 | met |
-| non-overlap gap at mid-swing | 1.5 to 5 ns | 1.80 to 4.21 ns at 12 | met |
+| fastest 10–90% edge of a switch-gate phase | ≥ 1.0 ns | 1.09 to 1.80 ns at 12 | met |
+| time between one phase leaving conduction and the other entering it, 0.25 V from the rail | ≥ 0.5 ns | 0.87 to 2.68 ns at 12 | met |
+| non-overlap gap at mid-swing | 1.5 to 5 ns | 1.80 to 4.25 ns at 12 | met |
 | clock generator supply current | ≤ 40 µA | 4.8 to 7.3 µA at 12 | met |
 | ota1 NMOS- and PMOS-cascode booster loop margins | ≥ 45° | 63.2 to 65.5° and 83.6 to 98.2° at 12 | met |
 | ota2 NMOS-cascode booster loop margin | ≥ 45° | 61.3 to 64.9° at 12 | met |
 | ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 8.4 to 25.4 ns at 12 | met |
-| fastest phase edge at fs, 1.32 V, 0 °C (`signoff/clkgen_crossed.toml`) | ≥ 1.0 ns | 1.12 ns (P1 falling) | met |
-| phase overlap margin and smallest gap at fs, 1.32 V, 0 °C | ≥ 0.5 ns, ≥ 1.5 ns | 1.09 ns, 2.04 ns | met |
+| fastest phase edge at fs, 1.32 V, 0 °C (`signoff/clkgen_crossed.toml`) | ≥ 1.0 ns | 1.16 ns | met |
+| phase overlap margin and smallest gap at fs, 1.32 V, 0 °C | ≥ 0.5 ns, ≥ 1.5 ns | 1.08 ns, 2.05 ns | met |
 
 The booster loops have 9.2 to 25.6 dB of loop gain at 100 kHz in ota1. The clock generator
 rows come from `signoff sim` runs of the clkgen bench on the custom-gate clock generator
 (schematic), not yet from a CI run. That bench also prints the time by which P2 opens
-before the DAC selects (1.53 to 2.98 ns at the 12 conditions) and the time from the last
-change of Y to the selects rising (3.77 to 7.20 ns).
+before the DAC selects (1.53 to 2.99 ns at the 12 conditions) and the time from the last
+change of Y to the selects rising (4.49 to 8.81 ns).
 
 ## Ports
 
