@@ -296,8 +296,9 @@ Comparator clock and two stops
    while its tail gate followed P1's 1.3 ns fall. CKC now comes from its own
    minimum-length NAND of ck and e2, so it rises sharply with the buffered
    clock before P1 starts to fall, and the first 14 cycles of the same run
-   then went through. One run says little about the stall rate; the census
-   is the test.
+   then went through, and so did the full 299 cycles (with the e2 side of
+   that gate at the width of the ck side, before its last resizing). One run
+   says little about the stall rate; the census is the test.
 
 Slower internal gates
    Gates at L = 1 µm for the clock buffers, the sense inverters and the Y
@@ -320,7 +321,9 @@ Bottom-plate order in phase 2
    runs, dv1 = c − b·Y over cycles 20 to 60, gives a DAC weight b of
    0.2496 V at tt (0.2497 V at ss, 0.2496 V at ff), against 0.2551 V for the
    kit-cell design at tt, and the residual of the fit fell from 0.044 to
-   0.010 mV at tt.
+   0.010 mV at tt. The lockstep fit of the full mod_sine at tt gives 0.2496 V
+   as well, and its sine gain is +0.002 dB, against −0.18 dB for the
+   kit-cell design in the last CI run.
 
 Run time with the breakpoint comb
    Newton iterations of mod_dc at tt over 64 clock periods (ncycles 64, of
@@ -337,8 +340,8 @@ Run time with the breakpoint comb
         - 1,605 (1,635 over cycles 33 to 64)
         - 463 and 41
       * - Custom gates
-        - 1,344 (1,356 over cycles 33 to 64)
-        - 418 and 16
+        - 1,338
+        - 417 and 15
       * - Ideal phase sources on the comb's grid, scratch run
         - 1,262
         - 402 and 12

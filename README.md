@@ -132,7 +132,7 @@ control (trtol 20, reltol 2e-3, a 5 ns step limit, a charge tolerance of 1e-13) 
 transient stop with 'timestep too small', and the trapezoidal method rang from step to
 step; see the design notes.
 
-With the breakpoint comb of the whole-modulator decks, mod_dc at tt takes 1,344 Newton
+With the breakpoint comb of the whole-modulator decks, mod_dc at tt takes 1,338 Newton
 iterations per clock over 64 clock periods with the custom-gate clock generator, against
 1,605 with the kit-cell one (schematic, ngspice rusage). Ideal phase sources in place of
 the clock generator take 1,262 in the same decks, so most of the remaining cost is the
