@@ -296,9 +296,9 @@ Comparator clock and two stops
    while its tail gate followed P1's 1.3 ns fall. CKC now comes from its own
    minimum-length NAND of ck and e2, so it rises sharply with the buffered
    clock before P1 starts to fall, and the first 14 cycles of the same run
-   then went through, and so did the full 299 cycles (with the e2 side of
-   that gate at the width of the ck side, before its last resizing). One run
-   says little about the stall rate; the census is the test.
+   then went through, and so did the full 299 cycles, before and after the
+   last resizing of that gate. One run says little about the stall rate; the
+   census is the test.
 
 Slower internal gates
    Gates at L = 1 µm for the clock buffers, the sense inverters and the Y
