@@ -21,7 +21,7 @@ census:
 	$(PYTHON) scripts/census.py --corners $(CORNER) --runs $(RUNS) --jobs $(JOBS) --out build/census
 
 # each block's shortest bench at the crossed corners, outside CI
-CROSSED_BENCHES := bias_startup clkgen comparator ota1_ac ota2_ac int1_settle
+CROSSED_BENCHES := bias_startup clkgen comparator ota1_ac ota1_swing ota2_ac int1_settle
 CROSSED_CORNERS := ss_bcs,ff_wcs,sf,fs
 crossed:
 	@status=0; \

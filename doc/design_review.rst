@@ -21,16 +21,16 @@ second table, come from a review of the first cut on transistors.
      - high
      - The figure is the open-loop gain of ota1 in its phase-2 network, read
        at 10 Hz. ota1 is sized for 53 dB or more at every condition.
-     - ota1_ac at 12 conditions. The test of the gain extraction on a
-       one-pole amplifier is written but is a listed miss, because the held
-       .op does not converge with that ideal amplifier.
+     - ota1_ac at 12 conditions, and the test of the gain and margin
+       measurement on a two-pole amplifier of known gain (row R5)
    * - 2
      - Full scale stays 0.5 V at 1.08 V, so v1 still peaks at ±0.34 V per
        side. An OTA that clips at ±0.30 V gives 55.6 dB SNDR at −6 dBFS.
      - high
      - ota1 gives ±0.36 V per side with 40 dB or more at every supply, its
        output stack in weak inversion. The model takes gain against swing.
-     - The model bench, not built yet.
+     - ota1_swing at 12 conditions (row R1), and the model bench, not built
+       yet
    * - 3
      - Held in phase 2, the summing and CMFB nodes touch only capacitors,
        gates and open switches, so a plain .op sets them by leakage and can
@@ -63,8 +63,9 @@ second table, come from a review of the first cut on transistors.
      - The step must be +0.500 V differential within 2% before it is timed,
        at reltol 1e-5.
      - int1_settle and the tests of the settling script (known exponential,
-       half step, inverted step, swapped phase, missing input). The
-       swapped-phase fault is not built yet.
+       half step, inverted step, swapped phase, missing input), and the
+       planted swap of phase 1 and phase 2 at int1, which int1_settle must
+       refuse at every condition
    * - 7
      - Referring .noise by the network gain multiplies the OTA noise by 3.3,
        so a 19.7 µV design prints 48 µV.
@@ -102,10 +103,10 @@ second table, come from a review of the first cut on transistors.
      - The switched-capacitor CMFB corrects about a fifth of its error per
        cycle, so a floating start needs about 29 cycles.
      - low
-     - Whole-modulator decks run 8 reset cycles and 32 lead-in cycles
-       before the measured window. The block rigs start at the operating
-       point that bench elements set at t = 0, and check the output common
-       mode after 2 cycles.
+     - Whole-modulator decks start powered down, hold RST to cycle 12 and
+       open the measured window at cycle 43. The block rigs start at the
+       operating point that bench elements set at t = 0, and check the
+       output common mode after 2 cycles.
      - mod_dc, mod_sine, ota1_ac, ota2_ac, int1_noise
    * - 13
      - An SNDR tone at the 20 kHz band edge puts every harmonic out of band,
@@ -179,9 +180,10 @@ noise were measured in scratch runs at tt.
      - ota1's input pair carried 62% of its in-band noise power, and the
        in-band noise read 44.0 µVrms against 25 µVrms.
      - high
-     - Not fixed yet. The input pair is three times larger after the sink
-       change, which brings the noise to 31 to 36 µVrms at tt. The redesign
-       for noise is the next step of the work.
+     - The input pair is 480 µm/0.4 µm in weak inversion, every branch
+       behind it runs at half the current, and the sinks, loads and
+       boosters are larger for their flicker. The estimate is 16.0 to
+       19.0 µVrms at the 12 conditions.
      - int1_noise at 12 conditions
    * - C5
      - The comparator cell carried an initial condition on its latch, a
