@@ -242,6 +242,16 @@ ota2 margin in phase 1 and reset
    phase 1 and in reset. Each output now carries 200 fF and the input pair
    is smaller.
 
+Gain of ota2 at its own swing edge
+   v2 peaks near 1.0 FS at −6 dBFS, ±0.25 V per side. A scratch copy of the
+   ota1_swing bench with ota2 in place of ota1 (schematic, signoff sim at
+   the 12 conditions) gave 42.3 to 55.7 dB there, worst at ff 1.08 V 85 °C
+   (44.3 dB at tt and 45.7 dB at ss, both 1.08 V 85 °C), against 52.2 to
+   57.4 dB at zero output. An error in the second integrator is shaped by
+   the first-order noise transfer of the loop, so ota2 was left as it is.
+   ota2 draws 55 to 113 µA over the 12 conditions (64 to 96 µA at tt),
+   above the 70 µA of the plan at 85 °C, as it did before.
+
 clkgen
 ------
 
