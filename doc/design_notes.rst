@@ -335,6 +335,19 @@ Crossed corners
    fs 1.32 V 0 °C is 1.16 ns, with an overlap margin of 1.08 ns and a
    smallest gap of 2.05 ns.
 
+   With the custom-gate clock generator and the ota1 at half the tail,
+   ``make crossed`` (schematic, 2026-12-21, ota1_swing added to its
+   benches) met every row at all eight crossings: ota1 gain 69.8 to
+   78.9 dB, phase margin 76.7 to 79.3°, common-mode margin 81.7 to 82.2°,
+   gain at ±0.34 V per side 51.3 to 77.4 dB, settling 41.2 to 54.6 ns
+   (worst ff transistors with wcs passives), booster recovery 28.0 to
+   40.2 ns, booster margins 52.6° and more, ota2 phase margin 91.9 to
+   92.5°, bias current 8.5 to 13.6 µA, fastest phase edge 1.09 ns (ff with
+   wcs passives, 1.32 V 0 °C), overlap margin 0.95 ns, gaps 1.88 to
+   4.25 ns and clock generator current 5.0 to 7.0 µA. No crossing failed,
+   so the fs 1.32 V 0 °C case stays in CI only as the rows of
+   ``signoff/clkgen_crossed.toml``.
+
 Custom gates in place of the kit cells
    The kit-cell clock generator had 106 transistors, about 30 of its nodes
    switched after each CLK edge, and the last phase line followed the edge
@@ -812,6 +825,49 @@ Powered-down start and breakpoint comb
    sine gain of -0.19 dB, 0.725 mW, an input weight of 0.4990, a DAC weight
    of 0.2551 V and a fit residual of 0.028 to 0.034 mV. At ss and ff the
    bitstream mean was 0.250 and 0.242.
+
+   Those counts are for the cells before this change. With the settled
+   cells (the ota1 at half the tail and the custom-gate clock generator),
+   ``scripts/census.py`` ran on 2026-12-21 (schematic, eight runs at a
+   time on eight cores) with four runs of each deck at tt and one at ss
+   and ff:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck and corner
+        - Runs through
+        - Stops and failed starts
+        - Newton iterations per clock
+      * - mod_dc at tt, 4 runs
+        - 4 of 4
+        - none
+        - 1,354 to 1,356
+      * - mod_sine at tt, 4 runs
+        - 4 of 4
+        - none
+        - 1,347 to 1,350
+      * - mod_dc and mod_sine at ss, 1 run each
+        - 2 of 2
+        - none
+        - 1,335 and 1,331
+      * - mod_dc and mod_sine at ff, 1 run each
+        - 2 of 2
+        - none
+        - 1,328 and 1,324
+
+   That is 3,588 clocks without a stop or a failed start, at 4.1 to 4.5
+   CPU-s per clock. The bitstream mean was 0.2578 in each mod_dc run at tt
+   and at ff and 0.250 at ss (v1 mean 123.8 to 124.5 mV). The lockstep fit
+   gave an input weight of 0.4995 to 0.4996, a DAC weight of 0.2498 V and
+   a residual of 0.011 to 0.021 mV at the three corners, against 0.4990,
+   0.2551 V and 0.034 mV before. The sine gain was +0.22 dB in each tt run,
+   +0.21 dB at ss and +0.004 dB at ff, although the fitted weights put the
+   loop within 0.001 dB of unity. The 256-cycle fit of one input period
+   passes part of the shaped quantization noise through its sidelobes, so
+   that figure scatters by about ±0.2 dB from run to run (−0.19 dB for the
+   decks and cells before, +0.003 dB for the new clock generator with the
+   earlier ota1).
 
 Known answer of the loop-margin measurement
    The first test amplifier of the ota1_ac measurement was a transconductor
