@@ -826,7 +826,7 @@ Powered-down start and breakpoint comb
    of 0.2551 V and a fit residual of 0.028 to 0.034 mV. At ss and ff the
    bitstream mean was 0.250 and 0.242.
 
-   Those counts are for the cells before this change. With the settled
+   Those counts are for the earlier ota1 and clock generator. With the settled
    cells (the ota1 at half the tail and the custom-gate clock generator),
    ``scripts/census.py`` ran on 2026-12-21 (schematic, eight runs at a
    time on eight cores) with four runs of each deck at tt and one at ss
