@@ -452,6 +452,22 @@ Run time with the breakpoint comb
    clock against 1,348 for the kit cells, with 202 and 47 accepted and
    rejected points per clock against 245 and 74.
 
+   With the settled ota1 as well, 30 cycles of mod_dc at tt (scratch decks,
+   schematic, 2026-12-21) took 1,336 iterations per clock, 417 accepted
+   points per clock and 3.1 iterations per point. In each of the two 16 ns
+   windows there were about 10 time points per ns, against one per 2 ns in
+   the rest of the cycle: after every breakpoint ngspice restarts at first
+   order with a step of a tenth of the distance to the next breakpoint, so
+   each 0.5 ns of the comb costs about five points. The same 30 cycles took
+   908 iterations per clock without the comb, 1,107 with a breakpoint every
+   1 ns through the same 16 ns, and 1,251 with the 0.5 ns comb and a 5 ns
+   step limit. None of these was taken: the 0.5 ns comb is the one the
+   stall census judged, and the others have had no census. At about
+   1,350 iterations per clock the eight whole-modulator runs of the
+   sign-off alone cost more than the 150 CPU-minutes that ``make test`` is
+   allowed on this machine, which takes about 3.3 ms per iteration with
+   eight runs on its eight cores.
+
 comparator
 ----------
 
