@@ -11,6 +11,17 @@ VDD = 1.2
 CYCLES = 300
 
 
+def write_record(path, time, clk, y, vin, v1_wave):
+    """Write the columns of the modulator benches as wrdata does."""
+    names = ["time", "v(clk)", "v(y)", "v(inp)", "v(inn)", "v(xdut.v1p)", "v(xdut.v1n)"]
+    columns = [time, clk, y, 0.6 + vin / 2, 0.6 - vin / 2, 0.6 + v1_wave / 2, 0.6 - v1_wave / 2]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return str(path)
+
+
 def ideal_loop(u):
     """Second-order Boser-Wooley loop in full-scale units."""
     v1 = v2 = 0.0
@@ -38,13 +49,7 @@ def record(path, u_of_time, invert=False, bit_gain=1.0, y_delay=3e-9, v1_offset=
     y = np.where(index >= 0, (bits[np.maximum(index, 0)] > 0) * VDD, 0.0)
     vin = u_of_time(time) * 0.5
     v1_wave = 0.5 * v1[np.clip(np.floor(time / PERIOD).astype(int), 0, CYCLES - 1)] + v1_offset
-    names = ["time", "v(clk)", "v(y)", "v(inp)", "v(inn)", "v(xdut.v1p)", "v(xdut.v1n)"]
-    columns = [time, clk, y, 0.6 + vin / 2, 0.6 - vin / 2, 0.6 + v1_wave / 2, 0.6 - v1_wave / 2]
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return str(path)
+    return write_record(path, time, clk, y, vin, v1_wave)
 
 
 def constant(level):
@@ -136,13 +141,7 @@ def weighted_record(path, a, b, y_shift=0, cycles=CYCLES):
     y = np.where(decided >= 0, (bits[np.clip(decided, 0, cycles - 1)] > 0) * VDD, 0.0)
     clk = np.where(np.mod(time, PERIOD) < PERIOD / 2, VDD, 0.0)
     vin = 0.25 * np.sin(2 * math.pi * 20e3 * time)
-    names = ["time", "v(clk)", "v(y)", "v(inp)", "v(inn)", "v(xdut.v1p)", "v(xdut.v1n)"]
-    columns = [time, clk, y, 0.6 + vin / 2, 0.6 - vin / 2, 0.6 + v1_wave / 2, 0.6 - v1_wave / 2]
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return str(path)
+    return write_record(path, time, clk, y, vin, v1_wave)
 
 
 def test_lockstep_fit_reads_known_weights(tmp_path):
