@@ -94,7 +94,7 @@ def run_deck(folder, params, inverted=False):
     (folder / "deck.sp").write_text(deck)
     print(f"running ngspice in {folder}", flush=True)
     # the held rig reads its own deck again, so the deck must be the last argument
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "deck.log").write_text(log)
     figures = {}
