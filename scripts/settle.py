@@ -61,11 +61,18 @@ def last_exit(time, value, start, end, final, band):
     return t0 + (edge - v0) * (t1 - t0) / (v1_next - v0) - start
 
 
+def measured_step(time, phase, v1):
+    """Step of v1 over the one long phase 2 in the record."""
+    start, end = long_phase(time, phase)
+    before, final = wave.sample(time, v1, [start, end])
+    return final - before
+
+
 def settle_time(time, phase, v1):
     """Return (settling time, step) of the one long phase 2 in the record."""
     start, end = long_phase(time, phase)
-    before, final = wave.sample(time, v1, [start, end])
-    step = final - before
+    final = wave.sample(time, v1, [end])[0]
+    step = measured_step(time, phase, v1)
     if abs(step - STEP) > STEP_TOLERANCE * STEP:
         raise wave.MeasureError(f"step is {step * 1e3:+.1f} mV, expected +{STEP * 1e3:.0f} mV within 2%")
     exit_time = last_exit(time, v1, start, end, final, BAND * STEP)
@@ -91,8 +98,16 @@ def main(argv):
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "int1_settle.txt")
     print(f"reading {path}", flush=True)
     time, cols = wave.read_wrdata(path, COLUMNS + GATES)
-    settle, step = settle_time(time, cols["v(p2)"], cols["v(outp)"] - cols["v(outn)"])
+    v1 = cols["v(outp)"] - cols["v(outn)"]
+
+    # Report a wrong step and leave it untimed, so that its own row fails on the
+    # figure and the settling row has no value. A script error would void both.
+    step = measured_step(time, cols["v(p2)"], v1)
     wave.report("step_mv", step * 1e3)
+    if abs(step - STEP) > STEP_TOLERANCE * STEP:
+        print(f"step is {step * 1e3:+.1f} mV, expected +{STEP * 1e3:.0f} mV within 2%, so it is not timed")
+        return
+    settle, _ = settle_time(time, cols["v(p2)"], v1)
     wave.report("settle_ns", settle * 1e9)
     recovery = max(recovery_time(time, cols["v(p2)"], cols[gate]) for gate in GATES)
     wave.report("booster_recovery_ns", recovery * 1e9)

@@ -142,3 +142,18 @@ def test_record_without_booster_columns_fails(tmp_path):
     write_record(path, settle.COLUMNS)
     with pytest.raises(SystemExit):
         wave.run(lambda argv: settle.main(["--file", str(path)]))
+
+
+def test_record_with_a_half_step_prints_the_step_and_no_time(tmp_path, capsys):
+    time, phase, v1 = step_response(step=0.25)
+    path = tmp_path / "int1_settle.txt"
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + settle.COLUMNS + settle.GATES) + "\n")
+        for index in range(0, time.size, 4):
+            row = [time[index], phase[index], 0.6 + v1[index] / 2, 0.6 - v1[index] / 2] + [0.3] * 4
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    settle.main(["--file", str(path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["step_mv"]) == pytest.approx(250, rel=0.01)
+    assert "settle_ns" not in printed
+    assert "booster_recovery_ns" not in printed
