@@ -18,48 +18,54 @@ the 1.2 V supply.
 
 ## Results
 
-The figures below are from schematic simulations (no layout is drawn yet), made by the CI
-run of this design (`.ci/run` on a clean clone with an empty HOME, 2026-12-20). Each row is
-judged at the tt, ss and ff corners, and where the table says 12 conditions at 1.08 and
-1.32 V and at 0 and 85 °C at each of them. The design is not signed off: the rows marked
-missed or not built stand in `signoff/pending`.
+The figures below are from schematic simulations (no layout is drawn yet), made by one CI
+run (`.ci/run` on a clean clone of commit 49cf26d with an empty HOME, 2026-12-21). Each
+row is judged at the tt, ss and ff corners, and where the table says 12 conditions at 1.08
+and 1.32 V and at 0 and 85 °C at each of them. That run ended in SIGNOFF FAIL for the
+modulator: the second mismatch sample of mod_dc stopped with 'timestep too small', and the
+planted phase swap was refused by the settling script without a figure, which the sign-off
+does not count as a catch. The settling script has been changed since (see below), and the
+stop is not cured yet. The design is not signed off.
 
 | Row | Limit | Measured (schematic) | Status |
 |---|---|---|---|
-| ota1 open-loop gain, phase-2 network, 10 Hz | ≥ 48 dB | 59.2 to 66.2 dB at 12 conditions | met |
-| ota1 loop phase margin, phase 2 | ≥ 60° | 82.0 to 89.5° at 12 | met |
-| ota1 common-mode loop phase margin | ≥ 45° | 74.2 to 76.5° at 12 | met |
-| ota2 loop phase margin, phase 2 | ≥ 60° | 91.2 to 93.2° at 12 | met |
+| ota1 open-loop gain, phase-2 network, 10 Hz | ≥ 48 dB | 71.7 to 79.0 dB at 12 conditions | met |
+| ota1 loop phase margin, phase 2 | ≥ 60° | 76.3 to 79.5° at 12 | met |
+| ota1 common-mode loop phase margin | ≥ 45° | 81.5 to 82.3° at 12 | met |
+| ota2 loop phase margin, phase 2 | ≥ 60° | 91.2 to 93.1° at 12 | met |
 | ota2 common-mode loop phase margin | ≥ 45° | 90.4 to 91.7° at 12 | met |
-| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 10.7 to 22.4 ns at 12 (worst ss 1.08 V 0 °C) | met |
-| in-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 30.2 to 37.1 µVrms at 12 | missed, ota1 flicker |
+| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 35.6 to 64.3 ns at 12 (worst ss 1.08 V 0 °C) | met |
+| in-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 16.0 to 19.0 µVrms at 12 | met |
 | bias reference current after a 1 ms supply ramp | 5 to 20 µA | 7.62 to 14.87 µA at 12 | met |
-| bitstream mean at +0.25 FS, 256 cycles | 0.22 to 0.28 | 0.242 (tt), 0.250 (ss), 0.242 (ff) | met |
-| bitstream mean under mismatch, 4 samples at tt | 0.22 to 0.28 | 0.250 in each sample (mean of v1 116.4 to 127.3 mV) | met |
-| sine gain at −6 dBFS, 20 kHz, tt | ±0.5 dB | −0.18 dB | met |
-| supply power at tt | ≤ 0.85 mW | 0.725 mW | met |
+| bitstream mean at +0.25 FS, 256 cycles | 0.22 to 0.28 | 0.258 (tt), 0.250 (ss), 0.258 (ff) | met |
+| bitstream mean under mismatch, 4 samples at tt | 0.22 to 0.28 | 0.242 to 0.258 in three samples (v1 mean 120.8 to 144.7 mV); sample 2 stopped in cycle 9 | failed |
+| sine gain at −6 dBFS, 20 kHz, tt | ±0.5 dB | +0.22 dB | met |
+| supply power at tt | ≤ 0.85 mW | 0.524 mW | met |
 | comparator offset, 8 samples at tt (not binding) | none | sigma 4.26 mV, −8.07 to 5.13 mV | reported |
 | SNDR, swing agreement, decimator rows | | not built | the model and sinc3_decim come later |
 
-The project adds rows of its own for the clock generator and the booster loops:
+The project adds rows of its own for ota1's swing, the clock generator and the booster loops:
 
 | Row | Limit | Measured (schematic) | Status |
 |---|---|---|---|
+| ota1 open-loop gain at ±0.34 V per side (ota1_swing) | ≥ 42 dB | 48.7 to 77.3 dB at 12 (worst ff 1.08 V 85 °C) | met |
 | fastest 10–90% edge of a switch-gate phase | ≥ 1.0 ns | 1.09 to 1.80 ns at 12 | met |
 | time between one phase leaving conduction and the other entering it, 0.25 V from the rail | ≥ 0.5 ns | 0.87 to 2.68 ns at 12 | met |
 | non-overlap gap at mid-swing | 1.5 to 5 ns | 1.80 to 4.25 ns at 12 | met |
 | clock generator supply current | ≤ 40 µA | 4.8 to 7.3 µA at 12 | met |
-| ota1 NMOS- and PMOS-cascode booster loop margins | ≥ 45° | 63.2 to 65.5° and 83.6 to 98.2° at 12 | met |
-| ota2 NMOS-cascode booster loop margin | ≥ 45° | 61.3 to 64.9° at 12 | met |
-| ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 8.4 to 25.4 ns at 12 | met |
+| ota1 NMOS- and PMOS-cascode booster loop margins | ≥ 45° | 52.6 to 55.5° and 63.8 to 71.6° at 12 | met |
+| ota2 NMOS-cascode booster loop margin | ≥ 45° | 61.4 to 65.0° at 12 | met |
+| ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 23.7 to 47.3 ns at 12 | met |
+| step of v1 over the measured phase 2 (int1_settle) | 490 to 510 mV | 499.5 to 499.7 mV at 12 (from that run's records, the row came after it) | met |
 | fastest phase edge at fs, 1.32 V, 0 °C (`signoff/clkgen_crossed.toml`) | ≥ 1.0 ns | 1.16 ns | met |
 | phase overlap margin and smallest gap at fs, 1.32 V, 0 °C | ≥ 0.5 ns, ≥ 1.5 ns | 1.08 ns, 2.05 ns | met |
 
-The booster loops have 9.2 to 25.6 dB of loop gain at 100 kHz in ota1. The clock generator
-rows come from `signoff sim` runs of the clkgen bench on the custom-gate clock generator
-(schematic), not yet from a CI run. That bench also prints the time by which P2 opens
-before the DAC selects (1.53 to 2.99 ns at the 12 conditions) and the time from the last
-change of Y to the selects rising (4.49 to 8.81 ns).
+The clkgen bench also prints the time by which P2 opens before the DAC selects (1.53 to
+2.99 ns at the 12 conditions) and the time from the last change of Y to the selects rising
+(4.49 to 8.81 ns). The lockstep fit of mod_sine at tt gives an input weight of 0.4996 and
+a DAC weight of 0.2498 V with a residual of 0.011 mV, against 0.4990 and 0.2551 V before
+P2 opened ahead of the selects. A 256-cycle fit of one input period scatters by about
+±0.2 dB from run to run, which is why the sine gain reads +0.22 dB with those weights.
 
 ## Ports
 
@@ -101,11 +107,12 @@ runs of mod_dc from DC inputs 0.1250 V upward in 0.1 mV steps and of mod_sine fr
 went through, the clock cycle and edge of each stop, the failed starts, and the CPU time
 and Newton iterations per clock that ngspice's `rusage` reports.
 `make crossed` runs each block's shortest bench (bias_startup, clkgen, comparator, ota1_ac,
-ota2_ac, int1_settle) outside CI at the crossed corners of `benches/crossed.toml`: slow
-transistors with fast passives, fast transistors with slow passives, and the kit's sf and
-fs corners, each at 1.08 V and 85 °C and at 1.32 V and 0 °C. The one crossing that failed,
-fs at 1.32 V and 0 °C, is kept in CI as the clock generator rows of
-`signoff/clkgen_crossed.toml`, which the custom-gate clock generator meets.
+ota1_swing, ota2_ac, int1_settle) outside CI at the crossed corners of `benches/crossed.toml`:
+slow transistors with fast passives, fast transistors with slow passives, and the kit's sf
+and fs corners, each at 1.08 V and 85 °C and at 1.32 V and 0 °C. On 2026-12-21 every row
+was met at all eight crossings (design notes, Crossed corners). The crossing that once
+failed, fs at 1.32 V and 0 °C, is kept in CI as the clock generator rows of
+`signoff/clkgen_crossed.toml`.
 `signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the list in `signoff/pending`, which `.ci/run` prints, so
 the design is not signed off while that list holds a row. `.ci/run` installs what it
@@ -125,40 +132,22 @@ on SIGNOFF FAIL or ERROR.
 
 ## Simulation cost
 
-The whole-modulator transient costs about 1,630 Newton iterations per clock at tt: a full
-mod_dc run of 299 cycles took 487,073 iterations over 138,965 accepted and 12,961 rejected
-time points, and 1,726 CPU-s while other runs shared the machine (schematic,
-ngspice 45 with KLU, reltol 1e-3 and a 2 ns step limit, `signoff sim` of the census at tt).
-That is about four times the 1 CPU-s per clock of the plan. About 300 PSP transistors are
-evaluated at every time point, and most points fall after the CLK edges, where the events
-of the clock generator and the comparator and the breakpoint comb of the decks force short
-steps. Without the comb the same design took about 1,340 iterations per clock, but a step
-across a gate edge could stop the transient. Looser step control (trtol 20, reltol 2e-3,
-a 5 ns step limit, a charge tolerance of 1e-13) let the transient stop with 'timestep too
-small', and the trapezoidal method rang from step to step; see the design notes.
+The whole-modulator transient costs about 1,350 Newton iterations per clock: 1,324 to
+1,356 in the twelve full-length runs of the stall census at tt, ss and ff (schematic,
+ngspice 45 with KLU, reltol 1e-3 and a 2 ns step limit, 2026-12-21), or 4.1 to 4.5 CPU-s
+per clock on this machine with eight runs on its eight cores. About 300 PSP transistors are
+evaluated at about 420 time points per clock, and about 335 of those points fall in the two
+16 ns windows of the breakpoint comb, because ngspice restarts with a short first-order step
+after each breakpoint. The same cells take about 910 iterations per clock without the comb,
+but a step across a gate edge can then stop the transient. The custom-gate clock generator
+took the cost from about 1,605 to 1,338 iterations per clock with the comb, and ideal phase
+sources in its place would take 1,262, so the clock generator is no longer where the cost
+lies.
 
-The planted swap of phase 1 and phase 2 at int1 (`tests/faults/swapped_phase.patch`) reruns
-int1_settle at the 12 conditions in a patched copy, where every run refuses the step (-0.1 mV
-against +500 mV); those 12 runs took 836 s on one core.
-
-With the breakpoint comb of the whole-modulator decks, mod_dc at tt takes 1,338 Newton
-iterations per clock over 64 clock periods with the custom-gate clock generator, against
-1,605 with the kit-cell one (schematic, ngspice rusage). Ideal phase sources in place of
-the clock generator take 1,262 in the same decks, so most of the remaining cost is the
-comb's short steps and the rest of the modulator; see the design notes.
-
-The block rigs (ota1_ac, ota2_ac, int1_settle and int1_noise) start at the integrator's
-operating point. ota1_ac, ota2_ac and int1_noise run 2 clock cycles before the held phase 2,
-and int1_settle measures the phase 2 of its fourth cycle. Their 48 runs took about 2,520
-CPU-s in the CI run below, against 9,700 with the earlier 32-cycle lead-in (each the sum
-of the run times of single-threaded ngspice processes).
-`.ci/run` prints its own CPU total beside the wall time. On a clean clone of this design,
-with an empty HOME, it printed 1,789 s of wall time for `make test` on 8 cores and
-13,396 CPU-s (223 CPU-minutes) for the whole CI run, with the verdict SIGNOFF OPEN for both
-configurations and the figures of the tables above. The eight whole-modulator runs (2,368
-clocks) took about 10,160 of those CPU-s, 1,270 each while eight runs shared the eight
-cores. The same decks took 10,260 and 11,290 CPU-s in the two CI runs before, so run times
-on this machine vary by about 10% from run to run, as much as the held rigs gained (1,780
-CPU-s for ota1_ac, ota2_ac and int1_noise, against 1,950 with 4 cycles). CI is over the aim
-of about 200 CPU-minutes, and on a machine with only 2 cores it would take close to its
-120-minute limit.
+The CI run named under Results printed 2,635 s of wall time for `make test` on 8 cores and
+13,927 CPU-s (232 CPU-minutes) for the whole run, over the 150 CPU-minutes that `make test`
+may take. The eight whole-modulator runs are about 10,000 of those CPU-s. The unit tests
+took 14 minutes of wall time, most of it three runs of the loop-margin test, whose held
+operating point is found only by the transient fallback. The planted phase swap reruns
+int1_settle at the 12 conditions (about 840 CPU-s). On a machine with two cores this CI
+would take close to two hours, so the cost stands in `signoff/pending`.
