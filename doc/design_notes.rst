@@ -885,6 +885,37 @@ Powered-down start and breakpoint comb
    decks and cells before, +0.003 dB for the new clock generator with the
    earlier ota1).
 
+Stop in a mismatch sample during reset
+   In the CI run of commit 49cf26d (schematic, 2026-12-21), the first with
+   the ota1 at half the tail and the custom-gate clock generator, the
+   second mismatch sample of mod_dc at tt stopped with 'timestep too small'
+   at 1.85712 µs, in cycle 9, 1.65 ns after the CLK fall and inside the
+   breakpoint comb, while RST still held both integrators and the latch.
+   ngspice named the clk node. The other seven whole-modulator runs of that
+   CI run and the twelve census runs went through. In reset v2 sits within
+   the comparator's offset of zero, so each clock the StrongARM resolves an
+   input of a few hundred µV or less, and its regeneration is a sharp
+   event at a time that mismatch moves. The stop at the first decision
+   after RST in the nominal mod_sine (see Comparator clock and two stops)
+   had the same setting. It is not cured yet. The census runs no mismatch
+   sample, so it did not see this. A cure in the circuit, such as holding
+   the comparator in its reset phase while RST is high, has to be judged
+   by a census that includes mismatch samples.
+
+Phase swap refused without a figure
+   In the same CI run the planted swap of phase 1 and phase 2 at int1 was
+   not counted as caught. Every patched int1_settle run refused the step
+   (+0.7 mV against +500 mV), but the settling script then exited with an
+   error, which voids every figure of the run, and the sign-off counts only
+   a row that goes from pass to fail. The script now prints the step
+   first, leaves a wrong step untimed and exits normally, so the settling
+   row has no value and the new project row on the step (490 to 510 mV,
+   499.5 to 499.7 mV at the 12 conditions of that run) fails on its
+   figure. The fault is aimed at that row. The patched copy was checked at
+   tt 1.08 V 0 °C with the post script alone on the record of a patched
+   run (step_mv = 0.697); the fault has not been run through the sign-off
+   since.
+
 Known answer of the loop-margin measurement
    The first test amplifier of the ota1_ac measurement was a transconductor
    with 500 kΩ outputs and a common mode set by an ideal source from CMC.
