@@ -900,7 +900,12 @@ Stop in a mismatch sample during reset
    had the same setting. It is not cured yet. The census runs no mismatch
    sample, so it did not see this. A cure in the circuit, such as holding
    the comparator in its reset phase while RST is high, has to be judged
-   by a census that includes mismatch samples.
+   by a census that includes mismatch samples. The stop repeats at the
+   same time point in a rerun of the same deck (scratch, signoff sim). In
+   a scratch copy whose CKC gate also had a PMOS in series with its
+   pull-ups and an NMOS to ground, both gated by RST, the same sample ran
+   past that point and was still running without a stop when the run was
+   ended after 20 minutes, so whether it reaches its end is not known.
 
 Phase swap refused without a figure
    In the same CI run the planted swap of phase 1 and phase 2 at int1 was
