@@ -64,8 +64,8 @@ second table, come from a review of the first cut on transistors.
        at reltol 1e-5.
      - int1_settle and the tests of the settling script (known exponential,
        half step, inverted step, swapped phase, missing input), and the
-       planted swap of phase 1 and phase 2 at int1, which int1_settle must
-       refuse at every condition
+       planted swap of phase 1 and phase 2 at int1, which must fail the
+       step row of int1_settle (490 to 510 mV) at every condition
    * - 7
      - Referring .noise by the network gain multiplies the OTA noise by 3.3,
        so a 19.7 µV design prints 48 µV.
