@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 4
 RUNS ?= 4
+SAMPLES ?= 0
 
 .PHONY: all sim test unit signoff bench census crossed clean
 
@@ -17,8 +18,9 @@ sim:
 	$(SIGNOFF) sim signoff/watsd2.toml mod_dc mod_sine --corner $(CORNER) --out build/sim
 
 # stall census of the whole-modulator transient, outside CI: make census CORNER=tt,ss,ff RUNS=2
+# SAMPLES=4 adds the mismatch samples of the sign-off beside each nominal mod_dc run.
 census:
-	$(PYTHON) scripts/census.py --corners $(CORNER) --runs $(RUNS) --jobs $(JOBS) --out build/census
+	$(PYTHON) scripts/census.py --corners $(CORNER) --runs $(RUNS) --samples $(SAMPLES) --jobs $(JOBS) --out build/census
 
 # each block's shortest bench at the crossed corners, outside CI
 CROSSED_BENCHES := bias_startup clkgen comparator ota1_ac ota1_swing ota2_ac int1_settle
@@ -38,7 +40,7 @@ bench:
 test: unit signoff
 
 unit:
-	$(PYTHON) -m pytest -q -n 4 tests
+	$(PYTHON) -m pytest -q -n 4 --dist worksteal tests
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \

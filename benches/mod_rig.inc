@@ -38,19 +38,18 @@ Cinn inn 0 2p
 Xdut vdd 0 inp inn refp refn clk rst y sdm2
 Cy y 0 10f
 
-* breakpoints every 0.5 ns through the 16 ns after each CLK edge
+* breakpoints every 1 ns through the 16 ns after each CLK edge
 * Without them a long step can land across a gate edge of the clock logic, and the
 * transient stops with 'timestep too small'. At ss the DAC step and the first
 * response of int1 end about 14 ns after the edge. Each source puts a breakpoint at
 * its four corners every half clock period, and the CLK source marks the edge itself.
-Vbrk1 brk1 0 pulse(0 1 0.5n 0.5n 0.5n 0.5n {tclk/2})
-Vbrk2 brk2 brk1 pulse(0 1 2.5n 0.5n 0.5n 0.5n {tclk/2})
-Vbrk3 brk3 brk2 pulse(0 1 4.5n 0.5n 0.5n 0.5n {tclk/2})
-Vbrk4 brk4 brk3 pulse(0 1 6.5n 0.5n 0.5n 0.5n {tclk/2})
-Vbrk5 brk5 brk4 pulse(0 1 8.5n 0.5n 0.5n 0.5n {tclk/2})
-Vbrk6 brk6 brk5 pulse(0 1 10.5n 0.5n 0.5n 0.5n {tclk/2})
-Vbrk7 brk7 brk6 pulse(0 1 12.5n 0.5n 0.5n 0.5n {tclk/2})
-Vbrk8 brk brk7 pulse(0 1 14.5n 0.5n 0.5n 0.5n {tclk/2})
+* After each breakpoint ngspice restarts with a step of a tenth of the spacing, so a
+* 0.5 ns comb cost about 1,350 Newton iterations per clock and this one about 1,090;
+* both ran the same stall census at tt without a stop.
+Vbrk1 brk1 0 pulse(0 1 1n 1n 1n 1n {tclk/2})
+Vbrk2 brk2 brk1 pulse(0 1 5n 1n 1n 1n {tclk/2})
+Vbrk3 brk3 brk2 pulse(0 1 9n 1n 1n 1n {tclk/2})
+Vbrk4 brk brk3 pulse(0 1 13n 1n 1n 1n {tclk/2})
 Rbrk brk 0 1meg
 
 * Keep the project's reltol of 1e-3, the default trtol and a 2 ns step limit

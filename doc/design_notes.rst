@@ -461,12 +461,14 @@ Run time with the breakpoint comb
    each 0.5 ns of the comb costs about five points. The same 30 cycles took
    908 iterations per clock without the comb, 1,107 with a breakpoint every
    1 ns through the same 16 ns, and 1,251 with the 0.5 ns comb and a 5 ns
-   step limit. None of these was taken: the 0.5 ns comb is the one the
-   stall census judged, and the others have had no census. At about
-   1,350 iterations per clock the eight whole-modulator runs of the
-   sign-off alone cost more than the 150 CPU-minutes that ``make test`` is
-   allowed on this machine, which takes about 3.3 ms per iteration with
-   eight runs on its eight cores.
+   step limit. None of these was taken then: the 0.5 ns comb was the one
+   the stall census had judged. At about 1,350 iterations per clock the
+   eight whole-modulator runs of the sign-off alone cost more than the 150
+   CPU-minutes that ``make test`` is allowed on the machine of that session,
+   which took about 3.3 ms per iteration with eight runs on its eight cores.
+   The 1 ns comb has since had its census, side by side with the 0.5 ns one
+   on the same trajectories, and is now the decks' comb (see Census with
+   mismatch samples and a 1 ns comb).
 
 comparator
 ----------
@@ -893,19 +895,81 @@ Stop in a mismatch sample during reset
    breakpoint comb, while RST still held both integrators and the latch.
    ngspice named the clk node. The other seven whole-modulator runs of that
    CI run and the twelve census runs went through. In reset v2 sits within
-   the comparator's offset of zero, so each clock the StrongARM resolves an
+   the comparator's offset of zero, so each clock the StrongARM resolved an
    input of a few hundred µV or less, and its regeneration is a sharp
    event at a time that mismatch moves. The stop at the first decision
    after RST in the nominal mod_sine (see Comparator clock and two stops)
-   had the same setting. It is not cured yet. The census runs no mismatch
-   sample, so it did not see this. A cure in the circuit, such as holding
-   the comparator in its reset phase while RST is high, has to be judged
-   by a census that includes mismatch samples. The stop repeats at the
-   same time point in a rerun of the same deck (scratch, signoff sim). In
-   a scratch copy whose CKC gate also had a PMOS in series with its
-   pull-ups and an NMOS to ground, both gated by RST, the same sample ran
-   past that point and was still running without a stop when the run was
-   ended after 20 minutes, so whether it reaches its end is not known.
+   had the same setting. The stop repeated at the same time point in a
+   rerun of the same deck, and the CI run of the next commit stopped there
+   again.
+
+   Fix: the comparator is held in its reset phase while RST is high. Its
+   clock CKR is CKC through a two-stage gate beside the comparator in the
+   modulator's top cell (an inverter and a NOR with RSTI), so CKR stays low
+   through the reset, the StrongARM makes no decision, and Y stays low,
+   since RST also clears the latch. The latch needs no decision while RST
+   holds the integrators. The census now runs the mismatch samples of the
+   sign-off beside each nominal mod_dc run (``make census SAMPLES=4``), and
+   with this gate it went through every run, the sample that stopped
+   included (see Census with mismatch samples and a 1 ns comb).
+
+   The first form of the fix put the RST gating into the CKC gate of the
+   clock generator (a series PMOS and a parallel NMOS driven by RSTI). The
+   whole modulator ran through with it (twelve runs at tt, eight of them
+   mismatch samples, census of 2026-12-21), and the clkgen bench met its
+   rows at tt, but the known-answer test of the loop-margin measurement no
+   longer ran: the held rig of ota1_ac holds the clock generator too, and
+   with the changed gate the transient fallback of its held .op stopped
+   ('timestep too small', node clk) and left NaN, after which the trim loop
+   ran on for over 30 CPU-minutes without figures. With a gain of 200 the
+   initial operating point failed as well. The real ota1 and int1_noise
+   benches were not affected (tt, all four conditions met). The gate moved
+   into the top cell, which no block rig holds, so the rigs are the same
+   netlists as before. The test amplifier itself is fragile (see Known
+   answer of the loop-margin measurement).
+
+Census with mismatch samples and a 1 ns comb
+   ``scripts/census.py`` now runs, beside each nominal mod_dc run, the four
+   mismatch samples that the sign-off draws (``--samples 4``), and counts
+   each sample as a run. Three censuses at tt ran on 2026-12-21 (schematic,
+   eight ngspice runs at a time on eight cores), each with two DC inputs
+   (0.1250 and 0.1251 V) and their four samples and two mod_sine amplitudes
+   (0.2500 and 0.2501 V), twelve full-length runs of 299 cycles, so that the
+   sample that stopped in CI (0.1250 V, sample 2) is among them:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Comparator reset hold and comb
+        - Runs through
+        - Stops and failed starts
+        - Newton iterations per clock
+      * - RST gating in the clock generator's CKC gate, 0.5 ns comb
+        - 12 of 12
+        - none
+        - 1,345 to 1,365
+      * - RST gating in the clock generator's CKC gate, 1 ns comb
+        - 12 of 12
+        - none
+        - 1,083 to 1,093
+      * - CKR gate in the top cell, 1 ns comb (the design)
+        - 12 of 12
+        - none
+        - 1,132 to 1,144
+
+   The 1 ns comb runs the same trajectories without a stop at about 20%
+   fewer iterations, so the decks now use it. With the design, a census at
+   ss and ff (one mod_dc and one mod_sine run each) went through in all four
+   runs, with no stop or failed start, at 1,098 to 1,154 iterations per
+   clock, and a bitstream mean of 0.250 at both corners. At tt
+   the bitstream mean was 0.2578 in both nominal runs and 0.242 to 0.258 in
+   the eight samples, the sine gain +0.22 dB, the power 0.524 mW, and the
+   lockstep fit an input weight of 0.4996 and a DAC weight of 0.2498 V with
+   a residual of 0.012 mV. The runs took 2.2 to 2.3 CPU-s per clock on the
+   machine of that session, which took about 2.0 ms per iteration with
+   eight runs on its eight cores. The earlier design's first census with
+   the 1 ns comb at ss and ff (one run of each deck) also ran through, at
+   1,062 to 1,074 iterations per clock.
 
 Phase swap refused without a figure
    In the same CI run the planted swap of phase 1 and phase 2 at int1 was
@@ -942,3 +1006,19 @@ Known answer of the loop-margin measurement
    pole below about 50 MHz can make it, is reported as positive feedback
    although its margin may be positive. The loop of ota1 lags 81.8° there
    (tt, 1.08 V, 0 °C).
+
+   The test amplifier's held .op depends on luck in the fallback. In scratch
+   runs of its held deck at tt (2026-12-21) the direct Newton iteration and
+   both kinds of gmin stepping failed for the test amplifier, while the held
+   .op of the real ota1 completes by dynamic gmin stepping. With its gain set
+   to 0 dynamic gmin stepping completed; bounding its inner stages, linear
+   outputs, a 1 MΩ load on each output or 10 MΩ on each input did not help.
+   What is left is the transient fallback, which starts from the state in
+   which the stepping failed, and whether it lands depends on the rest of
+   the rig: a change in the clock generator's CKC gate made it stop (see Stop
+   in a mismatch sample during reset). A held transient of the rig from the
+   transient's node voltages (the fallback alone, started cleanly) found the
+   test amplifier's point at once, but on the real ota1 it drifted 250 mV in
+   output common mode, so the bench keeps its order. Any change to the rig,
+   such as the extracted int1 to come, can stop the test again; an amplifier
+   whose held .op converges by stepping is still to be found.

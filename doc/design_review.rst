@@ -228,9 +228,12 @@ Euler and a powered-down start.
        transient. The first ota1 resized for noise stopped mod_dc at tt in
        cycle 152 with 'timestep too small' and was taken back.
      - high
-     - Bench breakpoints every 0.5 ns through the 16 ns after each CLK
-       edge in the whole-modulator decks, and the stall census after every
-       change to a modulator cell, with its counts recorded.
+     - Bench breakpoints every 1 ns through the 16 ns after each CLK
+       edge in the whole-modulator decks (0.5 ns until both had the same
+       census), the stall census with the sign-off's mismatch samples after
+       every change to a modulator cell, with its counts recorded, and the
+       comparator held in reset while RST is high, since a mismatch sample
+       stopped while the comparator resolved v2 in reset.
      - ``make census`` and every whole-modulator run of the sign-off
    * - R3
      - The operating point of the whole modulator at t = 0 failed for one of
@@ -258,7 +261,9 @@ Euler and a powered-down start.
        failed.
      - low
      - A test amplifier that the rig can bias, with a gain and margin known
-       from its elements.
+       from its elements. Its held .op is still found only by the transient
+       fallback, so a change to the rig can stop the test (design notes,
+       Known answer of the loop-margin measurement).
      - tests of the loop-margin measurement
    * - R6
      - A 12 ns comb ends before the DAC step and int1's first response at ss

@@ -2,6 +2,8 @@
 
 Runs mod_dc and mod_sine at full length from slightly different inputs and counts
 the runs that go through, the stops with their clock cycle, and the failed starts.
+With --samples, each run of a deck that has mismatch rows also runs that many
+mismatch samples (the draw of the sign-off), and each sample counts as a run.
 """
 
 import argparse
@@ -11,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 
 PERIOD = 195.3125e-9
 CYCLES = 299
@@ -27,6 +30,9 @@ DECKS = {
     "mod_dc": ("vin", 0.1250, 0.0001),
     "mod_sine": ("amp", 0.2500, 0.0001),
 }
+
+# the deck whose rows have mismatch samples in the sign-off
+SAMPLED = {"mod_dc"}
 
 
 class CensusError(Exception):
@@ -111,23 +117,48 @@ def run_folder(out, deck, corner, level):
     return os.path.join(out, deck, corner, f"{name}_{level:.4f}")
 
 
-def read_run(folder, deck, cycles):
-    """Outcome and cost of one run folder written by signoff sim."""
+SAMPLE = re.compile(r"_sample_(\d+)$")
+
+
+def run_label(condition):
+    """(0, 'nominal') or (k, 'sample k') from the name of a condition folder."""
+    match = SAMPLE.search(condition)
+    if match:
+        return int(match.group(1)), f"sample {match.group(1)}"
+    return 0, "nominal"
+
+
+def read_run(folder, deck, cycles, samples=0):
+    """Outcomes and costs of one run folder written by signoff sim, as (label, run) pairs.
+
+    The folder holds one nominal run and, where samples is above 0, the mismatch
+    samples 1 to samples; any other set of runs is an error.
+    """
     found = glob.glob(os.path.join(folder, "spec", deck, "*", "run.log"))
-    if len(found) != 1:
-        raise CensusError(f"{folder}: {len(found)} run logs, expected one")
-    with open(found[0], errors="replace") as handle:
-        log = handle.read()
-    record = os.path.join(os.path.dirname(found[0]), f"{deck}.txt")
-    try:
-        kind, time, note = outcome(log, record_end(record), cycles * PERIOD + 2e-9)
-    except CensusError as error:
-        raise CensusError(f"{folder}: {error}") from None
-    return {"kind": kind, "time": time, "note": note, **usage(log)}
+    labelled = sorted((run_label(os.path.basename(os.path.dirname(path))), path) for path in found)
+    numbers = [number for (number, _), _ in labelled]
+    expected = list(range(samples + 1)) if samples else [0]
+    if numbers != expected:
+        raise CensusError(f"{folder}: runs {numbers} (0 is the nominal), expected {expected}")
+    runs = []
+    for (_, label), path in labelled:
+        with open(path, errors="replace") as handle:
+            log = handle.read()
+        record = os.path.join(os.path.dirname(path), f"{deck}.txt")
+        try:
+            kind, time, note = outcome(log, record_end(record), cycles * PERIOD + 2e-9)
+        except CensusError as error:
+            raise CensusError(f"{folder}, {label}: {error}") from None
+        runs.append((label, {"kind": kind, "time": time, "note": note, **usage(log)}))
+    return runs
 
 
-def summary(out, decks, corners, cycles):
-    """Outcomes of every run folder of the census, by deck and corner, sorted by input."""
+def summary(out, decks, corners, cycles, samples=None):
+    """Outcomes of every run of the census, by deck and corner, sorted by input.
+
+    samples maps a deck to the mismatch samples each of its folders must hold.
+    """
+    samples = samples or {}
     table = {}
     for deck in decks:
         for corner in corners:
@@ -138,7 +169,8 @@ def summary(out, decks, corners, cycles):
                     level = float(level)
                 except ValueError:
                     raise CensusError(f"{folder}: no input level in the folder name") from None
-                runs.append((level, read_run(folder, deck, cycles)))
+                for label, run in read_run(folder, deck, cycles, samples.get(deck, 0)):
+                    runs.append((level, label, run))
             if runs:
                 table[(deck, corner)] = runs
     if not table:
@@ -146,23 +178,51 @@ def summary(out, decks, corners, cycles):
     return table
 
 
-def finished(folder, deck):
-    """True when a run folder holds a log in which rusage ran after the transient."""
+def finished(folder, deck, runs=1):
+    """True when a run folder holds runs logs, in each of which rusage ran after the transient."""
+    done = 0
     for path in glob.glob(os.path.join(folder, "spec", deck, "*", "run.log")):
         with open(path, errors="replace") as handle:
-            if "Transient analysis time" in handle.read():
-                return True
-    return False
+            done += "Transient analysis time" in handle.read()
+    return done == runs
 
 
-def simulate(config, deck, corner, level, cycles, out):
-    """One run through signoff sim, in its own folder."""
+class Cores:
+    """Cores handed out to signoff sim calls, each ngspice run on one of them."""
+
+    def __init__(self, count):
+        self.free = count
+        self.ready = threading.Condition()
+
+    def take(self, count):
+        with self.ready:
+            self.ready.wait_for(lambda: self.free >= count)
+            self.free -= count
+
+    def give(self, count):
+        with self.ready:
+            self.free += count
+            self.ready.notify_all()
+
+
+def simulate(config, deck, corner, level, cycles, out, samples=0, cores=None):
+    """One run through signoff sim, in its own folder, with its mismatch samples.
+
+    The nominal run and each sample run side by side, one core each.
+    """
     name, _, _ = DECKS[deck]
     folder = run_folder(out, deck, corner, level)
-    command = ["signoff", "sim", config, deck, "--corner", corner, "--samples", "0",
-               "--at", f"{name}={level:.4f}", "--at", f"ncycles={cycles}", "-j", "1", "--out", folder]
-    # a run that stops has no figures, so the exit status is not used
-    subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    command = ["signoff", "sim", config, deck, "--corner", corner, "--samples", str(samples),
+               "--at", f"{name}={level:.4f}", "--at", f"ncycles={cycles}", "-j", str(samples + 1),
+               "--out", folder]
+    if cores:
+        cores.take(samples + 1)
+    try:
+        # a run that stops has no figures, so the exit status is not used
+        subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    finally:
+        if cores:
+            cores.give(samples + 1)
     return deck, corner, level
 
 
@@ -171,11 +231,11 @@ def report(table, cycles):
     missed = 0
     for (deck, corner), runs in table.items():
         name = DECKS[deck][0]
-        counts = {kind: sum(1 for _, run in runs if run["kind"] == kind) for kind in ("through", "stopped", "failed start")}
+        counts = {kind: sum(1 for _, _, run in runs if run["kind"] == kind) for kind in ("through", "stopped", "failed start")}
         clocks = seconds = iterations = 0.0
         costed = 0
-        for level, run in runs:
-            text = f"  {name} {level:.4f} V: "
+        for level, label, run in runs:
+            text = f"  {name} {level:.4f} V, {label}: "
             if run["kind"] == "through":
                 text += f"through {cycles} cycles"
             elif run["kind"] == "stopped":
@@ -213,6 +273,8 @@ def main(argv):
     parser.add_argument("--runs", type=int, default=4, help="runs of each deck at each corner")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--samples", type=int, default=0,
+                        help="mismatch samples of each mod_dc run, beside its nominal run")
     parser.add_argument("--out", default="build/census")
     parser.add_argument("--read-only", action="store_true", help="summarise an earlier census")
     parser.add_argument("--resume", action="store_true", help="keep the runs of an earlier census that ended")
@@ -222,6 +284,9 @@ def main(argv):
     unknown = [deck for deck in decks if deck not in DECKS]
     if unknown:
         raise CensusError(f"no census input for {unknown}")
+    if args.samples + 1 > args.jobs and "mod_dc" in decks:
+        raise CensusError(f"{args.samples} samples and the nominal run need {args.samples + 1} jobs")
+    samples = {deck: args.samples if deck in SAMPLED else 0 for deck in decks}
 
     if not args.read_only:
         work = [(deck, corner, first + k * step)
@@ -230,16 +295,23 @@ def main(argv):
                 for first, step in [DECKS[deck][1:]]
                 for k in range(args.runs)]
         if args.resume:
-            work = [item for item in work if not finished(run_folder(args.out, *item), item[0])]
-        print(f"running {len(work)} runs of {args.cycles} cycles, {args.jobs} at once, into {args.out}", flush=True)
+            work = [item for item in work
+                    if not finished(run_folder(args.out, *item), item[0], samples[item[0]] + 1)]
+        print(f"running {len(work)} run folders of {args.cycles} cycles, {args.jobs} ngspice runs at once, "
+              f"{args.samples} mismatch samples beside each nominal run of {', '.join(sorted(SAMPLED))}, "
+              f"into {args.out}", flush=True)
+        # sampled folders first, so the single runs fill the cores they leave
+        work.sort(key=lambda item: -samples[item[0]])
+        cores = Cores(args.jobs)
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            futures = [pool.submit(simulate, args.config, deck, corner, level, args.cycles, args.out)
+            futures = [pool.submit(simulate, args.config, deck, corner, level, args.cycles, args.out,
+                                   samples[deck], cores)
                        for deck, corner, level in work]
             for future in concurrent.futures.as_completed(futures):
                 deck, corner, level = future.result()
                 print(f"finished {deck} at {corner}, {DECKS[deck][0]} {level:.4f} V", flush=True)
 
-    table = summary(args.out, decks, corners, args.cycles)
+    table = summary(args.out, decks, corners, args.cycles, samples)
     missed = report(table, args.cycles)
     return 1 if missed else 0
 

@@ -10,10 +10,11 @@ STALL = 'doAnalyses: TRAN:  Timestep too small; time = 2.44412e-06, timestep = 2
 USAGE = "Transient iterations = 436000\nTransient analysis time = 1200.5\n"
 
 
-def write_run(out, deck, level, log, end=None, corner="tt"):
+def write_run(out, deck, level, log, end=None, corner="tt", sample=0):
     """A run folder laid out as census.simulate leaves it."""
     folder = census.run_folder(str(out), deck, corner, level)
-    run = out / folder[len(str(out)) + 1:] / "spec" / deck / f"{corner}_ncycles_{CYCLES}.0"
+    condition = f"{corner}_ncycles_{CYCLES}.0" + (f"_sample_{sample}" if sample else "")
+    run = out / folder[len(str(out)) + 1:] / "spec" / deck / condition
     run.mkdir(parents=True)
     (run / "run.log").write_text(log)
     if end is not None:
@@ -96,10 +97,10 @@ def test_summary_counts_each_deck_and_corner(tmp_path, capsys):
     write_run(tmp_path, "mod_sine", 0.2500, HEAD + "Error: singular matrix\n")
     write_run(tmp_path, "mod_dc", 0.1250, HEAD + USAGE, end=TSTOP, corner="ss")
     table = census.summary(str(tmp_path), ["mod_dc", "mod_sine"], ["tt", "ss"], CYCLES)
-    assert [run["kind"] for _, run in table[("mod_dc", "tt")]] == ["through", "stopped"]
+    assert [run["kind"] for _, _, run in table[("mod_dc", "tt")]] == ["through", "stopped"]
     assert table[("mod_dc", "tt")][0][0] == pytest.approx(0.125)
-    assert [run["kind"] for _, run in table[("mod_sine", "tt")]] == ["failed start"]
-    assert [run["kind"] for _, run in table[("mod_dc", "ss")]] == ["through"]
+    assert [run["kind"] for _, _, run in table[("mod_sine", "tt")]] == ["failed start"]
+    assert [run["kind"] for _, _, run in table[("mod_dc", "ss")]] == ["through"]
     assert census.report(table, CYCLES) == 2
     text = capsys.readouterr().out
     assert "mod_dc at tt: 2 runs, 1 through, 1 stopped, 0 failed starts" in text
@@ -131,3 +132,43 @@ def test_summary_of_garbled_log_fails(tmp_path):
 def test_empty_census_fails(tmp_path):
     with pytest.raises(census.CensusError):
         census.summary(str(tmp_path), ["mod_dc"], ["tt"], CYCLES)
+
+
+def test_mismatch_samples_count_as_runs(tmp_path, capsys):
+    write_run(tmp_path, "mod_dc", 0.1250, HEAD + USAGE, end=TSTOP)
+    write_run(tmp_path, "mod_dc", 0.1250, HEAD + USAGE, end=TSTOP, sample=1)
+    write_run(tmp_path, "mod_dc", 0.1250, HEAD + STALL + USAGE, sample=2)
+    table = census.summary(str(tmp_path), ["mod_dc"], ["tt"], CYCLES, {"mod_dc": 2})
+    runs = table[("mod_dc", "tt")]
+    assert [(label, run["kind"]) for _, label, run in runs] == [
+        ("nominal", "through"), ("sample 1", "through"), ("sample 2", "stopped")]
+    assert census.report(table, CYCLES) == 1
+    text = capsys.readouterr().out
+    assert "vin 0.1250 V, sample 2: stopped at 2.4441 us, cycle 12" in text
+    assert "mod_dc at tt: 3 runs, 2 through, 1 stopped" in text
+
+
+def test_missing_mismatch_sample_fails(tmp_path):
+    write_run(tmp_path, "mod_dc", 0.1250, HEAD + USAGE, end=TSTOP)
+    write_run(tmp_path, "mod_dc", 0.1250, HEAD + USAGE, end=TSTOP, sample=2)
+    with pytest.raises(census.CensusError, match="expected"):
+        census.summary(str(tmp_path), ["mod_dc"], ["tt"], CYCLES, {"mod_dc": 2})
+
+
+def test_unasked_mismatch_sample_fails(tmp_path):
+    write_run(tmp_path, "mod_dc", 0.1250, HEAD + USAGE, end=TSTOP)
+    write_run(tmp_path, "mod_dc", 0.1250, HEAD + USAGE, end=TSTOP, sample=1)
+    with pytest.raises(census.CensusError):
+        census.summary(str(tmp_path), ["mod_dc"], ["tt"], CYCLES)
+
+
+def test_finished_counts_every_run_of_a_folder(tmp_path):
+    write_run(tmp_path, "mod_dc", 0.1250, HEAD + USAGE, end=TSTOP)
+    write_run(tmp_path, "mod_dc", 0.1250, HEAD + STALL, sample=1)
+    folder = census.run_folder(str(tmp_path), "mod_dc", "tt", 0.1250)
+    assert not census.finished(folder, "mod_dc", 2)
+    write_run(tmp_path, "mod_dc", 0.1250, HEAD + USAGE, end=TSTOP, sample=2)
+    assert not census.finished(folder, "mod_dc", 3)
+    (tmp_path / folder[len(str(tmp_path)) + 1:] / "spec" / "mod_dc" / f"tt_ncycles_{CYCLES}.0_sample_1"
+     / "run.log").write_text(HEAD + USAGE)
+    assert census.finished(folder, "mod_dc", 3)

@@ -75,7 +75,7 @@ P2 opened ahead of the selects. A 256-cycle fit of one input period scatters by 
 | VINP, VINN | analog in | common mode 0.6 V ± 50 mV | differential input, full scale ±0.5 V differential, source up to 1 kΩ per side |
 | VREFP, VREFN | analog in | 0.85 V and 0.35 V | reference, 50 Ω source; VREFP − VREFN sets full scale |
 | CLK | digital in | CMOS | 5.12 MHz, duty cycle 48 to 52%, 1 ns edges |
-| RST | digital in | CMOS, active high | clears both integrators and the comparator's latch |
+| RST | digital in | CMOS, active high | clears both integrators and the comparator's latch, and holds the comparator in reset, so Y stays low |
 | Y | digital out | CMOS | bitstream, valid from 5 ns after CLK falls until the next fall |
 
 While CLK is high (phase 1) Cs1 samples the input and Cs2 samples v1. When CLK falls the
@@ -103,9 +103,11 @@ On a fresh machine:
 `make census` runs the stall census of the whole-modulator transient, outside CI: full-length
 runs of mod_dc from DC inputs 0.1250 V upward in 0.1 mV steps and of mod_sine from amplitudes
 0.2500 V upward in 0.1 mV steps, four of each at tt unless you give `CORNER=tt,ss,ff`,
-`RUNS=2` or `JOBS=3`, one run folder per run under build/census. It prints the runs that
-went through, the clock cycle and edge of each stop, the failed starts, and the CPU time
-and Newton iterations per clock that ngspice's `rusage` reports.
+`RUNS=2` or `JOBS=3`, one run folder per run under build/census. `SAMPLES=4` runs the four
+mismatch samples of the sign-off beside each nominal mod_dc run, each counted as a run
+(it needs `JOBS` of 5 or more). It prints the runs that went through, the clock cycle and
+edge of each stop, the failed starts, and the CPU time and Newton iterations per clock
+that ngspice's `rusage` reports.
 `make crossed` runs each block's shortest bench (bias_startup, clkgen, comparator, ota1_ac,
 ota1_swing, ota2_ac, int1_settle) outside CI at the crossed corners of `benches/crossed.toml`:
 slow transistors with fast passives, fast transistors with slow passives, and the kit's sf
