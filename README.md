@@ -19,26 +19,26 @@ the 1.2 V supply.
 ## Results
 
 The figures below are from schematic simulations (no layout is drawn yet), made by one CI
-run (`.ci/run` on a clean clone of commit 49cf26d with an empty HOME, 2026-12-21). Each
+run (`.ci/run` on a clean clone of commit ba25092 with an empty HOME, 2026-12-21). Each
 row is judged at the tt, ss and ff corners, and where the table says 12 conditions at 1.08
-and 1.32 V and at 0 and 85 °C at each of them. That run ended in SIGNOFF FAIL for the
-modulator: the second mismatch sample of mod_dc stopped with 'timestep too small', and the
-planted phase swap was refused by the settling script without a figure, which the sign-off
-does not count as a catch. The settling script has been changed since (see below), and the
-stop is not cured yet. The design is not signed off.
+and 1.32 V and at 0 and 85 °C at each of them. That run ended in SIGNOFF PASS for the clock
+generator at its crossed corner and SIGNOFF OPEN for the modulator: every row it failed is
+a row of the real-number model or of sinc3_decim, which are not built yet and stand in
+`signoff/pending`. The planted swap of phase 1 and phase 2 at int1 was caught (the step
+row failed on the patched copy). The design is not signed off.
 
 | Row | Limit | Measured (schematic) | Status |
 |---|---|---|---|
 | ota1 open-loop gain, phase-2 network, 10 Hz | ≥ 48 dB | 71.7 to 79.0 dB at 12 conditions | met |
-| ota1 loop phase margin, phase 2 | ≥ 60° | 76.3 to 79.5° at 12 | met |
+| ota1 loop phase margin, phase 2 | ≥ 60° | 76.4 to 79.5° at 12 | met |
 | ota1 common-mode loop phase margin | ≥ 45° | 81.5 to 82.3° at 12 | met |
 | ota2 loop phase margin, phase 2 | ≥ 60° | 91.2 to 93.1° at 12 | met |
 | ota2 common-mode loop phase margin | ≥ 45° | 90.4 to 91.7° at 12 | met |
 | int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 35.6 to 64.3 ns at 12 (worst ss 1.08 V 0 °C) | met |
 | in-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 16.0 to 19.0 µVrms at 12 | met |
 | bias reference current after a 1 ms supply ramp | 5 to 20 µA | 7.62 to 14.87 µA at 12 | met |
-| bitstream mean at +0.25 FS, 256 cycles | 0.22 to 0.28 | 0.258 (tt), 0.250 (ss), 0.258 (ff) | met |
-| bitstream mean under mismatch, 4 samples at tt | 0.22 to 0.28 | 0.242 to 0.258 in three samples (v1 mean 120.8 to 144.7 mV); sample 2 stopped in cycle 9 | failed |
+| bitstream mean at +0.25 FS, 256 cycles | 0.22 to 0.28 | 0.258 (tt), 0.250 (ss), 0.250 (ff) | met |
+| bitstream mean under mismatch, 4 samples at tt | 0.22 to 0.28 | 0.242 to 0.258 (v1 mean 120.1 to 145.0 mV) | met |
 | sine gain at −6 dBFS, 20 kHz, tt | ±0.5 dB | +0.22 dB | met |
 | supply power at tt | ≤ 0.85 mW | 0.524 mW | met |
 | comparator offset, 8 samples at tt (not binding) | none | sigma 4.26 mV, −8.07 to 5.13 mV | reported |
@@ -56,7 +56,7 @@ The project adds rows of its own for ota1's swing, the clock generator and the b
 | ota1 NMOS- and PMOS-cascode booster loop margins | ≥ 45° | 52.6 to 55.5° and 63.8 to 71.6° at 12 | met |
 | ota2 NMOS-cascode booster loop margin | ≥ 45° | 61.4 to 65.0° at 12 | met |
 | ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 23.7 to 47.3 ns at 12 | met |
-| step of v1 over the measured phase 2 (int1_settle) | 490 to 510 mV | 499.5 to 499.7 mV at 12 (from that run's records, the row came after it) | met |
+| step of v1 over the measured phase 2 (int1_settle) | 490 to 510 mV | 499.5 to 499.7 mV at 12 | met |
 | fastest phase edge at fs, 1.32 V, 0 °C (`signoff/clkgen_crossed.toml`) | ≥ 1.0 ns | 1.16 ns | met |
 | phase overlap margin and smallest gap at fs, 1.32 V, 0 °C | ≥ 0.5 ns, ≥ 1.5 ns | 1.08 ns, 2.05 ns | met |
 
@@ -134,22 +134,26 @@ on SIGNOFF FAIL or ERROR.
 
 ## Simulation cost
 
-The whole-modulator transient costs about 1,350 Newton iterations per clock: 1,324 to
-1,356 in the twelve full-length runs of the stall census at tt, ss and ff (schematic,
-ngspice 45 with KLU, reltol 1e-3 and a 2 ns step limit, 2026-12-21), or 4.1 to 4.5 CPU-s
-per clock on this machine with eight runs on its eight cores. About 300 PSP transistors are
-evaluated at about 420 time points per clock, and about 335 of those points fall in the two
-16 ns windows of the breakpoint comb, because ngspice restarts with a short first-order step
-after each breakpoint. The same cells take about 910 iterations per clock without the comb,
-but a step across a gate edge can then stop the transient. The custom-gate clock generator
-took the cost from about 1,605 to 1,338 iterations per clock with the comb, and ideal phase
-sources in its place would take 1,262, so the clock generator is no longer where the cost
-lies.
+The whole-modulator transient costs about 1,140 Newton iterations per clock: 1,101 to
+1,154 in the eight whole-modulator runs of the CI run named under Results (schematic,
+ngspice 45 with KLU, reltol 1e-3, a 2 ns step limit and a breakpoint every 1 ns through
+the 16 ns after each CLK edge), 1,136 in mod_dc at tt, or 2.3 to 2.4 CPU-s per clock on
+the machine of that run (8 vCPU, AMD EPYC) with eight runs on its eight cores. About 300
+PSP transistors are evaluated at each time point, and most points fall in the two 16 ns
+windows of the breakpoint comb, because ngspice restarts with a short first-order step
+after each breakpoint. A breakpoint every 0.5 ns cost about 1,350 iterations per clock,
+and the same cells take about 910 without a comb, but a step across a gate edge can then
+stop the transient (design notes, Run time with the breakpoint comb, and Census with
+mismatch samples and a 1 ns comb).
 
-The CI run named under Results printed 2,635 s of wall time for `make test` on 8 cores and
-13,927 CPU-s (232 CPU-minutes) for the whole run, over the 150 CPU-minutes that `make test`
-may take. The eight whole-modulator runs are about 10,000 of those CPU-s. The unit tests
-took 14 minutes of wall time, most of it three runs of the loop-margin test, whose held
-operating point is found only by the transient fallback. The planted phase swap reruns
-int1_settle at the 12 conditions (about 840 CPU-s). On a machine with two cores this CI
-would take close to two hours, so the cost stands in `signoff/pending`.
+That CI run printed 1,520 s of wall time for `make test` on 8 cores and 8,592 CPU-s
+(143 CPU-minutes) for the whole run, within the 150 CPU-minutes that `make test` may take
+on the machine that runs it. The eight whole-modulator runs took 5,583 of those CPU-s.
+The unit tests took 7.8 minutes of wall time, most of it three runs of the loop-margin
+test, whose held operating point is found only by the transient fallback. The planted
+phase swap reruns int1_settle at the 12 conditions. CPU seconds differ between the
+machines used here: the whole modulator took about 2.0 ms per Newton iteration on this
+one and about 3.3 ms on the slower one of earlier runs (eight runs on eight cores each),
+where an earlier CI run with the 0.5 ns comb took 232 CPU-minutes. Scaled by that ratio,
+this run would take about 235 CPU-minutes there, close to two hours of wall time on two
+cores, which is at the edge of CI's 120 minutes.
