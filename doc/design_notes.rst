@@ -982,8 +982,8 @@ Phase swap refused without a figure
    499.5 to 499.7 mV at the 12 conditions of that run) fails on its
    figure. The fault is aimed at that row. The patched copy was checked at
    tt 1.08 V 0 °C with the post script alone on the record of a patched
-   run (step_mv = 0.697); the fault has not been run through the sign-off
-   since.
+   run (step_mv = 0.697). In the CI run of commit ba25092 (2026-12-21) the
+   sign-off counted the fault as caught.
 
 Known answer of the loop-margin measurement
    The first test amplifier of the ota1_ac measurement was a transconductor

@@ -252,7 +252,9 @@ Euler and a powered-down start.
        the clock generator's.
      - high
      - A clock generator of custom long-channel gates with fewer events per
-       CLK edge, and ``make test`` within 150 CPU-minutes.
+       CLK edge, a breakpoint comb every 1 ns instead of every 0.5 ns, and
+       ``make test`` within 150 CPU-minutes (143 in the CI run of commit
+       ba25092, about 1,140 Newton iterations per clock).
      - The CPU total that ``.ci/run`` prints, and the Newton iterations per
        clock in the README
    * - R5
