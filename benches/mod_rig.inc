@@ -44,7 +44,7 @@ Cy y 0 10f
 * response of int1 end about 14 ns after the edge. Each source puts a breakpoint at
 * its four corners every half clock period, and the CLK source marks the edge itself.
 * After each breakpoint ngspice restarts with a step of a tenth of the spacing, so a
-* 0.5 ns comb cost about 1,350 Newton iterations per clock and this one about 1,090;
+* 0.5 ns comb cost about 1,350 Newton iterations per clock and this one about 1,140;
 * both ran the same stall census at tt without a stop.
 Vbrk1 brk1 0 pulse(0 1 1n 1n 1n 1n {tclk/2})
 Vbrk2 brk2 brk1 pulse(0 1 5n 1n 1n 1n {tclk/2})

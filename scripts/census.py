@@ -179,7 +179,7 @@ def summary(out, decks, corners, cycles, samples=None):
 
 
 def finished(folder, deck, runs=1):
-    """True when a run folder holds runs logs, in each of which rusage ran after the transient."""
+    """True when a run folder holds that many run logs, in each of which rusage ran after the transient."""
     done = 0
     for path in glob.glob(os.path.join(folder, "spec", deck, "*", "run.log")):
         with open(path, errors="replace") as handle:
@@ -284,7 +284,7 @@ def main(argv):
     unknown = [deck for deck in decks if deck not in DECKS]
     if unknown:
         raise CensusError(f"no census input for {unknown}")
-    if args.samples + 1 > args.jobs and "mod_dc" in decks:
+    if args.samples + 1 > args.jobs and any(deck in SAMPLED for deck in decks):
         raise CensusError(f"{args.samples} samples and the nominal run need {args.samples + 1} jobs")
     samples = {deck: args.samples if deck in SAMPLED else 0 for deck in decks}
 

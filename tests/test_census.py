@@ -172,3 +172,8 @@ def test_finished_counts_every_run_of_a_folder(tmp_path):
     (tmp_path / folder[len(str(tmp_path)) + 1:] / "spec" / "mod_dc" / f"tt_ncycles_{CYCLES}.0_sample_1"
      / "run.log").write_text(HEAD + USAGE)
     assert census.finished(folder, "mod_dc", 3)
+
+
+def test_samples_need_a_job_each_beside_the_nominal_run(tmp_path):
+    with pytest.raises(census.CensusError, match="need 5 jobs"):
+        census.main(["--decks", "mod_dc", "--samples", "4", "--jobs", "4", "--out", str(tmp_path)])
