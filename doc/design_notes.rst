@@ -900,8 +900,9 @@ Stop in a mismatch sample during reset
    event at a time that mismatch moves. The stop at the first decision
    after RST in the nominal mod_sine (see Comparator clock and two stops)
    had the same setting. The stop repeated at the same time point in a
-   rerun of the same deck, and the CI run of the next commit stopped there
-   again.
+   rerun of the same deck. The CI run of the next commit, on the same
+   cells, again ended in SIGNOFF FAIL; the part of its output that was
+   kept did not name the row.
 
    Fix: the comparator is held in its reset phase while RST is high. Its
    clock CKR is CKC through a two-stage gate beside the comparator in the
@@ -918,11 +919,11 @@ Stop in a mismatch sample during reset
    whole modulator ran through with it (twelve runs at tt, eight of them
    mismatch samples, census of 2026-12-21), and the clkgen bench met its
    rows at tt, but the known-answer test of the loop-margin measurement no
-   longer ran: the held rig of ota1_ac holds the clock generator too, and
-   with the changed gate the transient fallback of its held .op stopped
-   ('timestep too small', node clk) and left NaN, after which the trim loop
-   ran on for over 30 CPU-minutes without figures. With a gain of 200 the
-   initial operating point failed as well. The real ota1 and int1_noise
+   longer gave figures: the held rig of ota1_ac holds the clock generator
+   too, and with the changed gate the transient fallback of its held .op
+   stopped ('timestep too small', node clk) and left NaN, after which the
+   trim loop ran on until the run was ended at 32 CPU-minutes. With a
+   gain of 200 the initial operating point failed as well. The real ota1 and int1_noise
    benches were not affected (tt, all four conditions met). The gate moved
    into the top cell, which no block rig holds, so the rigs are the same
    netlists as before. The test amplifier itself is fragile (see Known
