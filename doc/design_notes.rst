@@ -923,8 +923,9 @@ Stop in a mismatch sample during reset
    too, and with the changed gate the transient fallback of its held .op
    stopped ('timestep too small', node clk) and left NaN, after which the
    trim loop ran on until the run was ended at 32 CPU-minutes. With a
-   gain of 200 the initial operating point failed as well. The real ota1 and int1_noise
-   benches were not affected (tt, all four conditions met). The gate moved
+   gain of 200 the initial operating point failed as well. The real ota1
+   and int1_noise benches were not affected (tt, all four conditions
+   met). The gate moved
    into the top cell, which no block rig holds, so the rigs are the same
    netlists as before. The test amplifier itself is fragile (see Known
    answer of the loop-margin measurement).
