@@ -470,6 +470,30 @@ Run time with the breakpoint comb
    on the same trajectories, and is now the decks' comb (see Census with
    mismatch samples and a 1 ns comb).
 
+CI cost
+   ``make test`` may take 150 CPU-minutes on the machine that runs it. Three
+   attempts are recorded, each judged by the CPU total that ``.ci/run``
+   prints and the Newton iterations per clock of the whole modulator:
+
+   1. A clock generator of custom long-channel gates in place of the kit
+      cells (see Custom gates in place of the kit cells): 1,605 to 1,338
+      iterations per clock. CI of commit 49cf26d: 232 CPU-minutes on the
+      slower machine of that session.
+   2. The comb's spacing and step limit measured over 30 cycles (above):
+      908 iterations per clock without the comb, 1,107 with 1 ns, 1,251 with
+      0.5 ns and a 5 ns limit; none taken without a census.
+   3. The 1 ns comb after a census side by side with the 0.5 ns one (see
+      Census with mismatch samples and a 1 ns comb): about 1,140 iterations
+      per clock with the design's reset gate. CI of commits ba25092 and
+      dbce254 (same circuits, same iterations, one machine, 2026-12-21):
+      143 and 151 CPU-minutes, of which the eight whole-modulator runs took
+      5,583 and 6,255 CPU-s.
+
+   The cost is at its limit and stays listed. What is left to take: the
+   three loop-margin test runs (most of the 8 minutes of unit tests), whose
+   held operating point is found only by the transient fallback, and device
+   count in the whole modulator, whose evaluation is about 90% of its time.
+
 comparator
 ----------
 

@@ -253,8 +253,9 @@ Euler and a powered-down start.
      - high
      - A clock generator of custom long-channel gates with fewer events per
        CLK edge, a breakpoint comb every 1 ns instead of every 0.5 ns, and
-       ``make test`` within 150 CPU-minutes (143 in the CI run of commit
-       ba25092, about 1,140 Newton iterations per clock).
+       ``make test`` within 150 CPU-minutes (143 and 151 in the CI runs of
+       commits ba25092 and dbce254, about 1,140 Newton iterations per clock,
+       so still listed as unmet).
      - The CPU total that ``.ci/run`` prints, and the Newton iterations per
        clock in the README
    * - R5
