@@ -476,7 +476,7 @@ CI cost
    prints and the Newton iterations per clock of the whole modulator:
 
    1. A clock generator of custom long-channel gates in place of the kit
-      cells (see Custom gates in place of the kit cells): 1,605 to 1,338
+      cells (see Custom gates in place of the kit cells): from 1,605 to 1,338
       iterations per clock. CI of commit 49cf26d: 232 CPU-minutes on the
       slower machine of that session.
    2. The comb's spacing and step limit measured over 30 cycles (above):
