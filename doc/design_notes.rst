@@ -484,10 +484,10 @@ CI cost
       0.5 ns and a 5 ns limit; none taken without a census.
    3. The 1 ns comb after a census side by side with the 0.5 ns one (see
       Census with mismatch samples and a 1 ns comb): about 1,140 iterations
-      per clock with the design's reset gate. CI of commits ba25092 and
-      dbce254 (same circuits, same iterations, one machine, 2026-12-21):
-      143 and 151 CPU-minutes, of which the eight whole-modulator runs took
-      5,583 and 6,255 CPU-s.
+      per clock with the design's reset gate. CI of commits ba25092,
+      dbce254 and 6529360 (same circuits, same iterations, one machine,
+      2026-12-21): 143, 151 and 129 CPU-minutes, of which the eight
+      whole-modulator runs took 5,583, 6,255 and 5,036 CPU-s.
 
    The cost is at its limit and stays listed. What is left to take: the
    three loop-margin test runs (most of the 8 minutes of unit tests), whose

@@ -253,9 +253,9 @@ Euler and a powered-down start.
      - high
      - A clock generator of custom long-channel gates with fewer events per
        CLK edge, a breakpoint comb every 1 ns instead of every 0.5 ns, and
-       ``make test`` within 150 CPU-minutes (143 and 151 in the CI runs of
-       commits ba25092 and dbce254, about 1,140 Newton iterations per clock,
-       so still listed as unmet).
+       ``make test`` within 150 CPU-minutes (143, 151 and 129 in three CI
+       runs of the same circuits, about 1,140 Newton iterations per clock,
+       so still listed at its limit).
      - The CPU total that ``.ci/run`` prints, and the Newton iterations per
        clock in the README
    * - R5

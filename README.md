@@ -19,8 +19,8 @@ the 1.2 V supply.
 ## Results
 
 The figures below are from schematic simulations (no layout is drawn yet), made by one CI
-run (`.ci/run` on a clean clone of commit dbce254 with an empty HOME, 2026-12-21); a run
-of commit ba25092, with the same circuits and decks, gave the same figures. Each row is
+run (`.ci/run` on a clean clone of commit 6529360 with an empty HOME, 2026-12-21); runs
+of commits ba25092 and dbce254, with the same circuits and decks, gave the same figures. Each row is
 judged at the tt, ss and ff corners, and where the table says 12 conditions at 1.08 and
 1.32 V and at 0 and 85 °C at each of them. That run ended in SIGNOFF PASS for the clock
 generator at its crossed corner and SIGNOFF OPEN for the modulator: every row it failed is
@@ -136,10 +136,10 @@ on SIGNOFF FAIL or ERROR.
 ## Simulation cost
 
 The whole-modulator transient costs about 1,140 Newton iterations per clock: 1,101 to
-1,154 in the eight whole-modulator runs of the CI run named under Results (schematic,
+1,154 in the eight whole-modulator runs of each CI run named under Results (schematic,
 ngspice 45 with KLU, reltol 1e-3, a 2 ns step limit and a breakpoint every 1 ns through
-the 16 ns after each CLK edge), 1,136 in mod_dc at tt, or 2.3 to 2.7 CPU-s per clock in
-the two CI runs below (8 vCPU, AMD EPYC) with eight runs on its eight cores. About 300
+the 16 ns after each CLK edge), 1,136 in mod_dc at tt, or 2.1 to 2.7 CPU-s per clock in
+the three CI runs below (8 vCPU, AMD EPYC) with eight runs on its eight cores. About 300
 PSP transistors are evaluated at each time point, and most points fall in the two 16 ns
 windows of the breakpoint comb, because ngspice restarts with a short first-order step
 after each breakpoint. A breakpoint every 0.5 ns cost about 1,350 iterations per clock,
@@ -147,17 +147,18 @@ and the same cells take about 910 without a comb, but a step across a gate edge 
 stop the transient (design notes, Run time with the breakpoint comb, and Census with
 mismatch samples and a 1 ns comb).
 
-That CI run printed 1,601 s of wall time for `make test` on 8 cores and 9,058 CPU-s
-(151 CPU-minutes) for the whole run, against the 150 CPU-minutes that `make test` may take
-on the machine that runs it; the run of ba25092 on the same machine an hour earlier took
-1,520 s and 8,592 CPU-s (143 CPU-minutes) with the same Newton iterations in every
-whole-modulator run. The cost is at its limit, and stays in `signoff/pending` with both
-figures. The eight whole-modulator runs took 6,255 and 5,583 of those CPU-s. The unit
-tests took about 8 minutes of wall time, most of it three runs of the loop-margin test,
-whose held operating point is found only by the transient fallback. The planted
-phase swap reruns int1_settle at the 12 conditions. CPU seconds differ between the
-machines used here: the whole modulator took 2.1 to 2.3 ms per Newton iteration on this
-one and about 3.3 ms on the slower one of earlier runs (eight runs on eight cores each),
+The three CI runs of these circuits on one machine, an hour apart, printed 1,520, 1,601
+and 1,408 s of wall time for `make test` on 8 cores and 8,592, 9,058 and 7,762 CPU-s (143,
+151 and 129 CPU-minutes) for the whole run (commits ba25092, dbce254 and 6529360), with
+the same Newton iterations in every whole-modulator run, against the 150 CPU-minutes that
+`make test` may take on the machine that runs it. The cost is at its limit, and stays in
+`signoff/pending` with these figures. The eight whole-modulator runs took 5,583, 6,255
+and 5,036 of those CPU-s. The unit tests took 7 to 8 minutes of wall time, most of it
+three runs of the loop-margin test, whose held operating point is found only by the
+transient fallback. The planted phase swap reruns int1_settle at the 12 conditions. CPU
+seconds differ between the machines used here: the whole modulator took 1.9 to 2.3 ms per
+Newton iteration on this one and about 3.3 ms on the slower one of earlier runs (eight
+runs on eight cores each),
 where an earlier CI run with the 0.5 ns comb took 232 CPU-minutes. Scaled by that ratio,
 these runs would take about 220 to 230 CPU-minutes there, close to two hours of wall time
 on two cores, which is at the edge of CI's 120 minutes.
