@@ -20,9 +20,9 @@ the 1.2 V supply.
 
 The figures below are from schematic simulations (no layout is drawn yet), made by one CI
 run (`.ci/run` on a clean clone of commit 6529360 with an empty HOME, 2026-12-21); runs
-of commits ba25092 and dbce254, with the same circuits and decks, gave the same figures. Each row is
-judged at the tt, ss and ff corners, and where the table says 12 conditions at 1.08 and
-1.32 V and at 0 and 85 °C at each of them. That run ended in SIGNOFF PASS for the clock
+of commits ba25092 and dbce254, with the same circuits and decks, gave the same figures.
+Each row is judged at the tt, ss and ff corners, and where the table says 12 conditions at
+1.08 and 1.32 V and at 0 and 85 °C at each of them. That run ended in SIGNOFF PASS for the clock
 generator at its crossed corner and SIGNOFF OPEN for the modulator: every row it failed is
 a row of the real-number model or of sinc3_decim, which are not built yet and stand in
 `signoff/pending`. The planted swap of phase 1 and phase 2 at int1 was caught (the step
@@ -158,7 +158,7 @@ three runs of the loop-margin test, whose held operating point is found only by 
 transient fallback. The planted phase swap reruns int1_settle at the 12 conditions. CPU
 seconds differ between the machines used here: the whole modulator took 1.9 to 2.3 ms per
 Newton iteration on this one and about 3.3 ms on the slower one of earlier runs (eight
-runs on eight cores each),
-where an earlier CI run with the 0.5 ns comb took 232 CPU-minutes. Scaled by that ratio,
-these runs would take about 220 to 230 CPU-minutes there, close to two hours of wall time
-on two cores, which is at the edge of CI's 120 minutes.
+runs on eight cores each), where an earlier CI run with the 0.5 ns comb took 232
+CPU-minutes. Scaled by that ratio, these runs would take about 220 to 230 CPU-minutes
+there, close to two hours of wall time on two cores, which is at the edge of CI's 120
+minutes.
