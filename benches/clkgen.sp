@@ -25,7 +25,11 @@ vinp inp 0 pulse({vdd/2-10m} {vdd/2+10m} {tdelay-tclk/4} 1n 1n {2*tclk-1n} {4*tc
 vinn inn 0 pulse({vdd/2+10m} {vdd/2-10m} {tdelay-tclk/4} 1n 1n {2*tclk-1n} {4*tclk})
 
 xclk vgen 0 clk rst y p1 p1b p1d p1db p2 p2b dp dpb dn dnb ckc rsti clkgen
-xcmp vdd 0 inp inn ckc rsti y yb comparator
+
+* Clock the comparator through the top cell's reset gate, as in the modulator
+.include cells/sdm2.spice
+xckr vdd 0 ckc rsti ckr ckrgate
+xcmp vdd 0 inp inn ckr rsti y yb comparator
 
 * Load P1 with the OTA-side switches of int1 and int2 and the CMFB switches of both OTAs
 xg_p1a vcmi p1 vcmi 0 sg13_lv_nmos w=4u l=0.13u m=2
@@ -81,6 +85,7 @@ cw_dpb dpb 0 20f
 cw_dn dn 0 20f
 cw_dnb dnb 0 20f
 cw_ckc ckc 0 20f
+cw_ckr ckr 0 3f
 cw_rsti rsti 0 20f
 cw_y y 0 5f
 

@@ -1,4 +1,20 @@
 * watsd2 modulator top level
+.subckt ckrgate VDD VSS CKC RSTI CKR
+* Comparator clock held in reset by RST
+* CKR is CKC held low while RST is high, so the comparator rests in its reset phase and
+* Y stays low through the reset. In reset v2 sits within the offset of zero, and a
+* comparator clocked then resolves a near-zero input every cycle, which stopped a
+* mismatch sample of the whole-modulator transient; the latch needs no decision while
+* RST clears it. The gate sits beside the comparator in the top cell, so the block rigs,
+* which hold the clock generator and the comparator, are the same netlists as without it.
+XMckin ckcb CKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; light load on the CKC line
+XMckip ckcb CKC VDD VDD sg13_lv_pmos w=1.12u l=0.13u ; about equal rise and fall
+XMckrn1 CKR ckcb VSS VSS sg13_lv_nmos w=0.75u l=0.13u ; drops CKR with CKC, the comparator's reset
+XMckrn2 CKR RSTI VSS VSS sg13_lv_nmos w=0.75u l=0.13u ; holds CKR low through the reset
+XMckrp1 CKR ckcb ckra VDD sg13_lv_pmos w=2.24u l=0.13u ; two in series as one 1.12u device, a sharp CKR rise on the tail and reset gates
+XMckrp2 ckra RSTI VDD VDD sg13_lv_pmos w=2.24u l=0.13u ; as XMckrp1, in series
+.ends
+
 .subckt sdm2 VDD VSS VINP VINN VREFP VREFN CLK RST Y
 
 * references and bias
@@ -18,17 +34,7 @@ Xint2 VDD VSS V1P V1N VREFP VREFN V2P V2N SUM2P SUM2N SUM2P SUM2N CM2 CM2
 + P1 P1B P2 P2B P1D P1DB DP DPB DN DNB RSTI int2
 
 * quantizer
-* The comparator clock CKR is CKC held low while RST is high, so the comparator rests in
-* its reset phase and Y stays low through the reset. In reset v2 sits within the
-* offset of zero, and a comparator clocked then resolves a near-zero input every
-* cycle, which stopped a mismatch sample of the whole-modulator transient; the latch
-* needs no decision while RST clears it. The gate sits beside the comparator.
-XMckin ckcb CKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; light load on the CKC line
-XMckip ckcb CKC VDD VDD sg13_lv_pmos w=1.12u l=0.13u ; about equal rise and fall
-XMckrn1 CKR ckcb VSS VSS sg13_lv_nmos w=0.75u l=0.13u ; drops CKR with CKC, the comparator's reset
-XMckrn2 CKR RSTI VSS VSS sg13_lv_nmos w=0.75u l=0.13u ; holds CKR low through the reset
-XMckrp1 CKR ckcb ckra VDD sg13_lv_pmos w=2.24u l=0.13u ; two in series as one 1.12u device, a sharp CKR rise on the tail and reset gates
-XMckrp2 ckra RSTI VDD VDD sg13_lv_pmos w=2.24u l=0.13u ; as XMckrp1, in series
+Xckr VDD VSS CKC RSTI CKR ckrgate
 Xcmp VDD VSS V2P V2N CKR RSTI Y YB comparator
 
 * clock line loads, 20 fF each, and 3 fF on the short CKR beside the comparator

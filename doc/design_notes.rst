@@ -954,6 +954,16 @@ Stop in a mismatch sample during reset
    netlists as before. The test amplifier itself is fragile (see Known
    answer of the loop-margin measurement).
 
+   The gate is the subcircuit ckrgate of the top cell's file. At first the
+   clkgen bench still clocked its comparator straight from CKC, so its
+   figure for the time from Y to the DAC selects left out the gate's delay
+   and loaded CKC with the comparator instead of the gate. The bench now
+   clocks its comparator through ckrgate as the modulator does: that time
+   fell from 4.49 to 4.43 ns at its worst condition (ff, 1.32 V, 0 °C) and
+   from 7.76 to 7.68 ns at tt, 1.08 V, 85 °C. The clock rows kept their
+   times within 0.01 ns and the current within 0.03 µA (clkgen bench at
+   the 12 conditions and at fs, 1.32 V, 0 °C, schematic, 2026-12-21).
+
 Census with mismatch samples and a 1 ns comb
    ``scripts/census.py`` now runs, beside each nominal mod_dc run, the four
    mismatch samples that the sign-off draws (``--samples 4``), and counts
@@ -982,6 +992,11 @@ Census with mismatch samples and a 1 ns comb
         - 12 of 12
         - none
         - 1,132 to 1,144
+
+   Once the gate became the subcircuit ckrgate (the same devices), the
+   census at tt ran again: 12 of 12 through, no stop or failed start, 1,132
+   to 1,144 iterations per clock and the same bitstream means, sine gain
+   and power as before.
 
    The 1 ns comb runs the same trajectories without a stop at about 20%
    fewer iterations, so the decks now use it. With the design, a census at

@@ -63,7 +63,8 @@ The project adds rows of its own for ota1's swing, the clock generator and the b
 
 The clkgen bench also prints the time by which P2 opens before the DAC selects (1.53 to
 2.99 ns at the 12 conditions) and the time from the last change of Y to the selects rising
-(4.49 to 8.81 ns). The lockstep fit of mod_sine at tt gives an input weight of 0.4996 and
+(4.43 to 8.65 ns, with the comparator clocked through the top cell's reset gate as in
+the modulator). The lockstep fit of mod_sine at tt gives an input weight of 0.4996 and
 a DAC weight of 0.2498 V with a residual of 0.011 mV, against 0.4990 and 0.2551 V before
 P2 opened ahead of the selects. A 256-cycle fit of one input period scatters by about
 ±0.2 dB from run to run, which is why the sine gain reads +0.22 dB with those weights.
