@@ -485,9 +485,9 @@ CI cost
    3. The 1 ns comb after a census side by side with the 0.5 ns one (see
       Census with mismatch samples and a 1 ns comb): about 1,140 iterations
       per clock with the design's reset gate. CI of commits ba25092,
-      dbce254 and 6529360 (same circuits, same iterations, one machine,
-      2026-12-21): 143, 151 and 129 CPU-minutes, of which the eight
-      whole-modulator runs took 5,583, 6,255 and 5,036 CPU-s.
+      dbce254, 6529360 and ad0040c (same circuits, same iterations, one
+      machine, 2026-12-21): 143, 151, 129 and 148 CPU-minutes, of which the
+      eight whole-modulator runs took 5,583, 6,255, 5,036 and 5,983 CPU-s.
 
    The cost is at its limit and stays listed. What is left to take: the
    three loop-margin test runs (most of the 8 minutes of unit tests), whose

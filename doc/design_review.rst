@@ -253,8 +253,8 @@ Euler and a powered-down start.
      - high
      - A clock generator of custom long-channel gates with fewer events per
        CLK edge, a breakpoint comb every 1 ns instead of every 0.5 ns, and
-       ``make test`` within 150 CPU-minutes (143, 151 and 129 in three CI
-       runs of the same circuits, about 1,140 Newton iterations per clock,
+       ``make test`` within 150 CPU-minutes (143, 151, 129 and 148 in four
+       CI runs of the same circuits, about 1,140 Newton iterations per clock,
        so still listed at its limit).
      - The CPU total that ``.ci/run`` prints, and the Newton iterations per
        clock in the README

@@ -19,8 +19,10 @@ the 1.2 V supply.
 ## Results
 
 The figures below are from schematic simulations (no layout is drawn yet), made by one CI
-run (`.ci/run` on a clean clone of commit 6529360 with an empty HOME, 2026-12-21); runs
-of commits ba25092 and dbce254, with the same circuits and decks, gave the same figures.
+run (`.ci/run` on a clean clone of commit ad0040c with an empty HOME, 2026-12-21); runs
+of commits ba25092, dbce254 and 6529360 gave the same figures, except that the clock rows
+moved by 0.01 ns or less once the clkgen bench clocked its comparator through the top
+cell's reset gate.
 Each row is judged at the tt, ss and ff corners, and where the table says 12 conditions at
 1.08 and 1.32 V and at 0 and 85 °C at each of them. That run ended in SIGNOFF PASS for the clock
 generator at its crossed corner and SIGNOFF OPEN for the modulator: every row it failed is
@@ -140,7 +142,7 @@ The whole-modulator transient costs about 1,140 Newton iterations per clock: 1,1
 1,154 in the eight whole-modulator runs of each CI run named under Results (schematic,
 ngspice 45 with KLU, reltol 1e-3, a 2 ns step limit and a breakpoint every 1 ns through
 the 16 ns after each CLK edge), 1,136 in mod_dc at tt, or 2.1 to 2.7 CPU-s per clock in
-the three CI runs below (8 vCPU, AMD EPYC) with eight runs on its eight cores. About 300
+the four CI runs below (8 vCPU, AMD EPYC) with eight runs on its eight cores. About 300
 PSP transistors are evaluated at each time point, and most points fall in the two 16 ns
 windows of the breakpoint comb, because ngspice restarts with a short first-order step
 after each breakpoint. A breakpoint every 0.5 ns cost about 1,350 iterations per clock,
@@ -148,13 +150,14 @@ and the same cells take about 910 without a comb, but a step across a gate edge 
 stop the transient (design notes, Run time with the breakpoint comb, and Census with
 mismatch samples and a 1 ns comb).
 
-The three CI runs of these circuits on one machine, an hour apart, printed 1,520, 1,601
-and 1,408 s of wall time for `make test` on 8 cores and 8,592, 9,058 and 7,762 CPU-s (143,
-151 and 129 CPU-minutes) for the whole run (commits ba25092, dbce254 and 6529360), with
-the same Newton iterations in every whole-modulator run, against the 150 CPU-minutes that
-`make test` may take on the machine that runs it. The cost is at its limit, and stays in
-`signoff/pending` with these figures. The eight whole-modulator runs took 5,583, 6,255
-and 5,036 of those CPU-s. The unit tests took 7 to 8 minutes of wall time, most of it
+The four CI runs of these circuits on one machine, in the same afternoon, printed 1,520,
+1,601, 1,408 and 1,426 s of wall time for `make test` on 8 cores and 8,592, 9,058, 7,762
+and 8,867 CPU-s (143, 151, 129 and 148 CPU-minutes) for the whole run (commits ba25092,
+dbce254, 6529360 and ad0040c), with the same Newton iterations in every whole-modulator
+run, against the 150 CPU-minutes that `make test` may take on the machine that runs it.
+The cost is at its limit, and stays in `signoff/pending` with these figures. The eight
+whole-modulator runs took 5,583, 6,255, 5,036 and 5,983 of those CPU-s. The unit tests
+took 6 to 8 minutes of wall time, most of it
 three runs of the loop-margin test, whose held operating point is found only by the
 transient fallback. The planted phase swap reruns int1_settle at the 12 conditions. CPU
 seconds differ between the machines used here: the whole modulator took 1.9 to 2.3 ms per
