@@ -150,7 +150,7 @@ and the same cells take about 910 without a comb, but a step across a gate edge 
 stop the transient (design notes, Run time with the breakpoint comb, and Census with
 mismatch samples and a 1 ns comb).
 
-The four CI runs of these circuits on one machine, in the same afternoon, printed 1,520,
+The four CI runs of these circuits on one machine, on the same day, printed 1,520,
 1,601, 1,408 and 1,426 s of wall time for `make test` on 8 cores and 8,592, 9,058, 7,762
 and 8,867 CPU-s (143, 151, 129 and 148 CPU-minutes) for the whole run (commits ba25092,
 dbce254, 6529360 and ad0040c), with the same Newton iterations in every whole-modulator
