@@ -1,6 +1,7 @@
-ota1 open-loop gain against output swing, static
+ota1 open-loop gain against output swing in the first integrator, static
 .param vdd=1.2
 .include cells/ota1.spice
+.include cells/int1.spice
 
 Vdd vdd 0 {vdd}
 Vddota vdd vddota dc 0
@@ -24,21 +25,32 @@ Vdiff diff 0 dc 0
 Binp inp 0 v = v(vcmi) + v(diff)/2
 Binn inn 0 v = v(vcmi) - v(diff)/2
 
-* Each loop-break pair is joined as int1 joins it. The CMFB sense node has only
-* capacitors at DC, so the bench drives the joined sense and control node. It
-* holds the output common mode at VCMO with a gain of 300 from the sink reference.
-Xota vddota 0 inp inn outp outn cmc cmc boostnp boostnp boostnn boostnn boostpp boostpp
-+ boostpn boostpn vcmo ib1 p1 p1b p2 p2b ota1
-Bcm cmc 0 v = max(0, min(v(vdd), v(xota.vbn) + 300*((v(outp) + v(outn))/2 - v(vcmo))))
-
-* phase-2 load
-* In phase 2 v1 drives Ci1 into the summing nodes, the CMFB capacitors and the
-* open sampling switches of int2. Only the off switches carry current at DC: the
-* reset switch of int1 (to the summing node at VCMI) and the v1 sampling gates of
-* int2, whose far side sits on its DAC reference.
-XMRP vcmi 0 outp 0 sg13_lv_nmos w=2u l=0.13u
-XMRN vcmi 0 outn 0 sg13_lv_nmos w=2u l=0.13u
+* phase-2 state of the switches: input gates open, DAC on VREFP for the P half
+Vp1d p1d 0 dc 0
+Vp1db p1db 0 dc {vdd}
+Vdp dp 0 dc {vdd}
+Vdpb dpb 0 dc 0
+Vdn dn 0 dc 0
+Vdnb dnb 0 dc {vdd}
+Vrst rsti 0 dc 0
 Vrefp refp 0 dc 0.85
+Vrefn refn 0 dc 0.35
+
+* The loop is open at the loop-break pins and the summing nodes sit at VCMI, so
+* only the off reset switches carry current at DC. Each other loop-break pair is
+* joined as the modulator joins it. The CMFB sense node has only capacitors at
+* DC, so the bench drives the joined sense and control node. It holds the output
+* common mode at VCMO with a gain of 300 from the sink reference.
+Vsump sump vcmi dc 0
+Vsumn sumn vcmi dc 0
+Xint1 vddota 0 vcmo vcmo refp refn outp outn sump sumn inp inn cmc cmc
++ boostnp boostnp boostnn boostnn boostpp boostpp boostpn boostpn vcmo vcmi ib1
++ p1 p1b p2 p2b p1d p1db dp dpb dn dnb rsti int1
+Bcm cmc 0 v = max(0, min(v(vdd), v(xint1.xota.vbn) + 300*((v(outp) + v(outn))/2 - v(vcmo))))
+
+* load of int2
+* In phase 2 the v1 sampling gates of int2 are open, and their far side sits on
+* its DAC reference.
 XMS2P outp 0 refp 0 sg13_lv_nmos w=2u l=0.3u
 XMS2PP outp vdd refp vdd sg13_lv_pmos w=4u l=0.3u
 XMS2N outn 0 refp 0 sg13_lv_nmos w=2u l=0.3u

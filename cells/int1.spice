@@ -74,17 +74,4 @@ XMRN SUMP RSTI OUTN VSS sg13_lv_nmos w=2u l=0.13u
 XOTA VDD VSS OTAINP OTAINN OUTP OUTN CMS CMC BOOSTNP GATENP BOOSTNN GATENN BOOSTPP GATEPP
 + BOOSTPN GATEPN VCMO IBIAS P1 P1B P2 P2B ota1
 
-* estimated wire loads (0.15 fF/um)
-CWAP AP VSS 6f
-CWAN AN VSS 6f
-CWBP BP VSS 4f
-CWBN BN VSS 4f
-CWSUMP SUMP VSS 3f
-CWSUMN SUMN VSS 3f
-CWINP OTAINP VSS 2f
-CWINN OTAINN VSS 2f
-CWOUTP OUTP VSS 8f
-CWOUTN OUTN VSS 8f
-CWCMS CMS VSS 2f
-CWCMC CMC VSS 2f
 .ends int1

@@ -528,6 +528,107 @@ Start check of the offset bench
    the start and failed a test for a non-negative level. The test now only
    asks for a level well below half the supply.
 
+int1 layout
+-----------
+
+The first integrator is drawn by a Magic Tcl script (layout/int1.tcl with
+lib.tcl, ota1.tcl and int1_sc.tcl) that places the kit's generated devices
+and paints every wire by net. ota1 lies at the bottom, the common-centroid
+array of Cs1 and Ci1 with its switches above it, and a channel of Metal4
+tracks between them carries the joins and takes every port to a block edge.
+
+Capacitor array plan
+   The first plan put two Cs1 units of one half in each row, so that each
+   row needed three TopMetal2 tracks. Its extraction gave 47 fF between the
+   two summing nodes, because the top-plate tracks of one half ran over the
+   units of the other. Each column now stacks a pair of units of one net over
+   a pair of the other, every row holds Cs1 units of both halves, and a track
+   crosses two foreign units at most: 17 fF. The centroids of all four groups
+   still lie at the array centre.
+
+Tap rows of the generators
+   The kit's ntap and ptap types in Magic are ties of isolated wells, which
+   write nBuLay and SubCut. With two n-wells in ota1 (VDD and the input pair's
+   TAIL) they broke DRC. ota1's tap rows are plain nsd and psd ties.
+
+Notch in the generated gate bar
+   The generator's 0.2 µm Metal2 gate bar with its wider via pads gave M2.b
+   notch errors once a bar ran beside other Metal2. A 0.3 µm bar is painted
+   over each generated one.
+
+EXTBlock
+   Magic writes the rppd resistors of ota1 without EXTBlock (111/0), so the
+   kit's decks read them as poly wiring and LVS failed. scripts/extblock.py
+   adds the layer over each resistor body to the GDS that Magic writes.
+
+Summing node beside an output track
+   In the first channel order SUMN ran beside OUTP and SUMP beside nothing
+   of the kind, which gave 19.3 fF from SUMN to OUTP against 9.1 fF from SUMP
+   to OUTN, a 0.5% difference in the integrator gain of the two halves. Each
+   summing node now has its own loop-break partner and a quiet line beside
+   it, each output a rail, and the two couplings read 9.2 and 9.1 fF.
+
+One device for every finger
+   Magic extracts each finger of a transistor as a device of its own: 704
+   PSP instances for the 80 transistors of int1, more than twice the
+   transistors of the rest of the modulator, whose transient spends 90% of
+   its time in device evaluation. scripts/merge_fingers.py
+   joins the fingers that share gate, bulk, length and their pair of
+   source/drain nets into one device with the summed width, finger count and
+   junction areas, each area kept on the net that it lies on, and keeps every
+   wire capacitor. signoff/watsd2.toml names that file as int1's extraction,
+   which signoff checks against the schematic and against the capacitance
+   that Magic finds. A joined device is modelled as the schematic models it,
+   one instance with ng fingers. At tt, 1.08 V and 0 °C int1 settles in
+   58.0 ns with joined fingers and 59.8 ns finger by finger, with steps of
+   495.7 and 497.4 mV (int1_settle, signoff sim on both extractions,
+   2026-12-21); the kit's model treats a finger alone and a finger of a
+   multi-finger device slightly differently.
+
+Wire loads of the schematic
+   The estimated wire loads of the schematic (0.15 fF per µm of expected
+   route) were 10 to 40 times smaller than what the extraction holds. The
+   table gives the wiring capacitance of each net to every other net, from
+   ``make extract`` of the layout as committed, against the estimate it
+   replaces.
+
+   ========  ============  ==========
+   Net       Extracted     Estimate
+   ========  ============  ==========
+   SUMP      76 fF         3 fF
+   SUMN      73 fF         3 fF
+   OTAINP    87 fF         2 fF
+   OTAINN    92 fF         2 fF
+   OUTP      310 fF        8 fF
+   OUTN      278 fF        8 fF
+   AP        120 fF        6 fF
+   AN        127 fF        6 fF
+   BP        29 fF         4 fF
+   BN        35 fF         4 fF
+   CMS       41 fF         2 fF
+   CMC       109 fF        2 fF
+   ========  ============  ==========
+
+   The largest parts are the coupling of the two outputs (82 fF, half of it
+   between neighbouring Ci1 plates of the array and the rest along the
+   interdigitated cascodes and loads of ota1), the two summing nodes to each
+   other (17 fF) and the ota1 inputs to the TAIL node under their gate
+   wiring (37 and 39 fF). At tt the extraction slowed int1's settling from
+   53.0 to 58.0 ns at 1.08 V and 0 °C and lowered the integrator step from
+   499.6 to 494 to 496 mV, within its 2% (int1_settle, signoff sim at tt on
+   the extraction and on the schematic without wire loads, 2026-12-21); the
+   capacitor ratio as drawn is 0.4998 (int1_caps), so the step is not lost
+   in the array.
+
+Census with the extracted int1
+   The extraction moves every trajectory of the whole modulator, so the
+   census ran again with it (``make census SAMPLES=4`` at tt, 2 mod_dc
+   inputs, each with the four mismatch samples of the sign-off, and 2
+   mod_sine amplitudes, 2026-12-21): 12 of 12 runs went through 299 cycles,
+   with no stop and no failed start, at 1,128 to 1,144 Newton iterations
+   per clock, as on the schematic (1,132 to 1,144). The bitstream means
+   read 0.242 to 0.250, the sine gain +0.03 dB and the power 0.525 mW.
+
 Benches
 -------
 
@@ -1063,3 +1164,11 @@ Known answer of the loop-margin measurement
    output common mode, so the bench keeps its order. Any change to the rig,
    such as the extracted int1 to come, can stop the test again; an amplifier
    whose held .op converges by stepping is still to be found.
+
+   That happened when int1 lost its estimated wire loads to the drawn
+   layout. The test runs the rig on the schematic of int1 with the test
+   amplifier, and with a gain of 200 its first operating point now fails
+   gmin stepping, source stepping and the transient fallback ('timestep too
+   small' at CLK), so the deck gives no figures. The runs with a gain of 100
+   and with the inverted amplifier still give their answers. The test with
+   a gain of 200 stays in as a listed miss (xfail, in signoff/pending).

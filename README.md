@@ -87,6 +87,37 @@ comparator resolves v2 and its latch holds Y for one period. While CLK is low (p
 the input plates of Cs1 and Cs2 are switched to VREFP or VREFN as Y selects, and both
 integrators integrate. A Y of 1 means v2 was positive and subtracts VREFP − VREFN.
 
+## Layout of int1
+
+The first integrator is drawn, and every bench simulates its extraction. It measures
+167.2 × 176.3 µm (29,476 µm², LVS run of `signoff/int1.toml`).
+
+![int1 layout: the Cs1/Ci1 array with its switches at the top, the channel of Metal4 tracks, ota1 at the bottom](doc/int1_layout.png)
+
+Cs1 and Ci1 of both halves are one array of 24 cap_cmim units of 250 fF (12.86 µm square)
+in six columns and four rows, with the centroid of every group at the array centre, inside
+a ring of narrow dummy units tied to VSS. Top plates face the OTA side and join on
+TopMetal2 tracks; bottom plates join on Metal4 tracks under each row. The input and DAC
+gates sit to the left of the array, beside a free area of 12.5 × 26.8 µm kept for input
+choppers, and the OTA-side and reset switches below it. ota1 fills the bottom: the input pair
+common-centroid (four units per side, ABBA over BAAB, in its own TAIL well), the sinks,
+cascodes, loads and booster pairs interdigitated and mirrored about the cell's axis, and the
+1.2 pF loads and CMFB capacitors on Metal5 and TopMetal1 over the transistors. A channel of
+Metal4 tracks between the two joins them and takes every port to the block edge.
+
+| Edge | Ports |
+|---|---|
+| left, on the switch column (Metal3) | VINP, VINN, VREFP, VREFN, P1D, P1DB, DP, DPB, DN, DNB |
+| left, channel (Metal4) | VSS, IBIAS, BOOSTPP, GATEPP, BOOSTNP, GATENP |
+| right, channel (Metal4) | VDD, CMC, CMS, BOOSTPN, GATEPN, BOOSTNN, GATENN, P1B, P2B, P1, P2, VCMO, VCMI, OUTP, OUTN, OTAINP, SUMP, RSTI, SUMN, OTAINN |
+
+The loop-break pairs (SUMP and OTAINP, SUMN and OTAINN, CMS and CMC, each booster output
+and its cascode gate) leave on neighbouring tracks, and the level above joins them. VSS and
+VDD run the full width of the channel. `signoff/int1.toml` runs the kit's KLayout DRC deck,
+LVS (Magic and Netgen) and the extraction in CI, holds the drawn capacitor ratio Cs1/Ci1
+of each half to 0.5 within 1% (int1_caps) and the area to 0.03 mm², and plants one Cs1
+unit wired to Ci1's track in the layout script, which LVS must refuse.
+
 ## Use
 
 You need these tools on the machine:
@@ -97,12 +128,16 @@ You need these tools on the machine:
 | ngspice 45 | every simulation, with the kit's OSDI models (PSP 103, r3_cmc) |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models and the sg13g2_stdcell SPICE netlists |
 | GNU make, Python 3 | the commands below, and NumPy, pytest and pytest-xdist from `requirements.txt` |
+| Magic 8.3, Netgen, KLayout | drawing int1 (Magic), and through `signoff` its DRC (KLayout), LVS (Magic and Netgen) and extraction; KLayout's Python module (`$PYTHON_EXE`) adds EXTBlock to the GDS and draws the layout picture |
 
 On a fresh machine:
 
     make sim     # the whole modulator at tt (mod_dc and mod_sine), printing their figures
     make test    # the unit tests, then signoff run on every configuration in signoff/
 
+`make layout` draws int1 into build/layout/int1.gds, and `make extract` extracts it and
+joins the fingers of each transistor into build/layout/int1_pex.spice, the netlist of int1
+that every bench simulates (both run before any simulation target).
 `make bench BENCH=ota1_ac CORNER=ss` runs one bench at one corner while you design.
 `make census` runs the stall census of the whole-modulator transient, outside CI: full-length
 runs of mod_dc from DC inputs 0.1250 V upward in 0.1 mV steps and of mod_sine from amplitudes
@@ -129,12 +164,13 @@ on SIGNOFF FAIL or ERROR.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block (bias, clkgen, ota1, ota2, comparator) and the wiring of int1, int2 and the modulator (sdm2) |
+| cells/ | one SPICE subcircuit per block (bias, clkgen, ota1, ota2, comparator, and int1, which holds ota1 and is drawn) and the wiring of int2 and the modulator (sdm2) |
+| layout/ | the Magic Tcl script that draws int1: its shared procedures, ota1, the capacitor array with its switches, and the top cell |
 | benches/ | ngspice decks, one per bench of the sign-off configuration, their shared rigs, and the crossed-corner configuration of make crossed |
-| scripts/ | measurements made outside ngspice (bitstream mean and sine fit, settling and booster recovery, noise folding, clock phase edges, gaps and overlap) and the stall census |
+| scripts/ | measurements made outside ngspice (bitstream mean and sine fit, settling and booster recovery, noise folding, clock phase edges, gaps and overlap, wiring capacitance of a net), the stall census, and the layout's helpers (EXTBlock, joining extracted fingers, the picture) |
 | tests/ | tests of those measurements, and their input cases |
-| signoff/ | the sign-off configurations (the modulator and the clock generator at its crossed corner), the locked limits and the pending list |
-| doc/ | the design review and the design notes |
+| signoff/ | the sign-off configurations (the modulator, the drawn int1, and the clock generator at its crossed corner), the locked limits and the pending list |
+| doc/ | the design review, the design notes and the layout picture |
 
 ## Simulation cost
 
