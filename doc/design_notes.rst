@@ -348,6 +348,22 @@ Crossed corners
    so the fs 1.32 V 0 °C case stays in CI only as the rows of
    ``signoff/clkgen_crossed.toml``.
 
+   With the extracted int1 (``make crossed``, 2026-12-21, layout of commit
+   53530d1) every row that gave a figure was met: ota1 gain 69.8 to
+   79.0 dB, phase margin 78.4 to 80.6°, common-mode margin 83.6 to 83.9°,
+   gain at ±0.34 V per side 51.1 to 77.4 dB, settling 45.3 to 59.2 ns
+   (worst ff transistors with wcs passives), booster recovery 31.2 to
+   43.1 ns, step 496.4 to 498.8 mV, and the schematic blocks as before. One
+   run failed: ota1_ac at sf, 1.32 V, 0 °C printed its phase-2 gain and
+   margins (78.0 dB, 79.5°, 83.5°), but the operating points of the
+   phase-1 and reset states, which the deck solves from the held phase-2
+   point, failed gmin stepping, source stepping and the transient fallback,
+   and the error voids the run. It passed on the schematic at that
+   crossing and passes at the 12 conditions of the locked corners. A
+   structural cure in the hold (starting those states from a settled
+   transient of their own, as the phase-2 hold does) is not made yet; the
+   case is on the pending list.
+
 Custom gates in place of the kit cells
    The kit-cell clock generator had 106 transistors, about 30 of its nodes
    switched after each CLK edge, and the last phase line followed the edge
@@ -494,6 +510,12 @@ CI cost
    held operating point is found only by the transient fallback, and device
    count in the whole modulator, whose evaluation is about 90% of its time.
 
+   With the drawn int1 (its fingers joined, see int1 layout) the iterations
+   per clock stayed where they were. The CI run of 53530d1 took 107.1
+   CPU-minutes, with 4,039 CPU-s in the eight whole-modulator runs at 1.49
+   ms per iteration against 1.9 to 2.3 ms in the four runs above, so the
+   drop is the machine's and not the design's.
+
 comparator
 ----------
 
@@ -561,6 +583,13 @@ EXTBlock
    kit's decks read them as poly wiring and LVS failed. scripts/extblock.py
    adds the layer over each resistor body to the GDS that Magic writes.
 
+Via stacks in Magic's own DRC
+   Magic's DRC flags the via stacks of layout/lib.tcl ('metal overlap of
+   via in one direction', 596 places in the switched-capacitor part),
+   because each via is painted as a 0.3 µm square with its metal no wider.
+   The cut that Magic writes is 0.19 µm inside that square, and the kit's
+   KLayout deck, which signs the layout off, passes them.
+
 Summing node beside an output track
    In the first channel order SUMN ran beside OUTP and SUMP beside nothing
    of the kind, which gave 19.3 fF from SUMN to OUTP against 9.1 fF from SUMP
@@ -579,11 +608,11 @@ One device for every finger
    wire capacitor. signoff/watsd2.toml names that file as int1's extraction,
    which signoff checks against the schematic and against the capacitance
    that Magic finds. A joined device is modelled as the schematic models it,
-   one instance with ng fingers. At tt, 1.08 V and 0 °C int1 settles in
+   one instance with ng fingers. At tt, 1.08 V and 0 °C int1 settled in
    58.0 ns with joined fingers and 59.8 ns finger by finger, with steps of
-   495.7 and 497.4 mV (int1_settle, signoff sim on both extractions,
-   2026-12-21); the kit's model treats a finger alone and a finger of a
-   multi-finger device slightly differently.
+   495.7 and 497.4 mV (int1_settle, signoff sim on both extractions of the
+   first channel order, 2026-12-21); the kit's model treats a finger alone
+   and a finger of a multi-finger device slightly differently.
 
 Wire loads of the schematic
    The estimated wire loads of the schematic (0.15 fF per µm of expected
@@ -614,11 +643,12 @@ Wire loads of the schematic
    interdigitated cascodes and loads of ota1), the two summing nodes to each
    other (17 fF) and the ota1 inputs to the TAIL node under their gate
    wiring (37 and 39 fF). At tt the extraction slowed int1's settling from
-   53.0 to 58.0 ns at 1.08 V and 0 °C and lowered the integrator step from
-   499.6 to 494 to 496 mV, within its 2% (int1_settle, signoff sim at tt on
-   the extraction and on the schematic without wire loads, 2026-12-21); the
-   capacitor ratio as drawn is 0.4998 (int1_caps), so the step is not lost
-   in the array.
+   53.0 to 57.8 ns at 1.08 V and 0 °C and lowered the integrator step from
+   499.6 to 496.7 to 498.1 mV, within its 2% (int1_settle in the CI run of
+   53530d1, against signoff sim at tt on the schematic without wire loads,
+   2026-12-21). The capacitor ratio as drawn is 0.4998 (int1_caps), so the
+   step is not lost in the array; the lockstep fit of mod_sine gives the
+   same DAC weight as before the layout (0.2498 V).
 
 Census with the extracted int1
    The extraction moves every trajectory of the whole modulator, so the
@@ -627,7 +657,10 @@ Census with the extracted int1
    mod_sine amplitudes, 2026-12-21): 12 of 12 runs went through 299 cycles,
    with no stop and no failed start, at 1,128 to 1,144 Newton iterations
    per clock, as on the schematic (1,132 to 1,144). The bitstream means
-   read 0.242 to 0.250, the sine gain +0.03 dB and the power 0.525 mW.
+   read 0.242 to 0.250, the sine gain +0.03 dB and the power 0.525 mW. At
+   ss and ff (``make census CORNER=ss,ff RUNS=1``, one mod_dc and one
+   mod_sine run at each) 4 of 4 runs went through, at 1,105 to 1,114
+   iterations per clock.
 
 Benches
 -------

@@ -18,58 +18,65 @@ the 1.2 V supply.
 
 ## Results
 
-The figures below are from schematic simulations (no layout is drawn yet), made by one CI
-run (`.ci/run` on a clean clone of commit ad0040c with an empty HOME, 2026-12-21); runs
-of commits ba25092, dbce254 and 6529360 gave the same figures, except that the clock rows
-moved by 0.01 ns or less once the clkgen bench clocked its comparator through the top
-cell's reset gate.
+The figures below come from one CI run (`.ci/run` on a clean clone of commit 53530d1
+with an empty HOME, 2026-12-21). Every bench that holds the first integrator simulates
+the extraction of its drawn layout (Magic's, with the fingers of each transistor joined);
+bias, clkgen, ota2 and the comparator are schematics. The Source column says which.
 Each row is judged at the tt, ss and ff corners, and where the table says 12 conditions at
-1.08 and 1.32 V and at 0 and 85 °C at each of them. That run ended in SIGNOFF PASS for the clock
-generator at its crossed corner and SIGNOFF OPEN for the modulator: every row it failed is
-a row of the real-number model or of sinc3_decim, which are not built yet and stand in
-`signoff/pending`. The planted swap of phase 1 and phase 2 at int1 was caught (the step
-row failed on the patched copy). The design is not signed off.
+1.08 and 1.32 V and at 0 and 85 °C at each of them. That run ended in SIGNOFF PASS for
+the drawn int1 (`signoff/int1.toml`: DRC, LVS, extraction, its capacitor ratio and area,
+and the planted layout fault caught) and for the clock generator at its crossed corner,
+and in SIGNOFF OPEN for the modulator: every row it failed is a row of the real-number
+model or of sinc3_decim, which are not built yet and stand in `signoff/pending`. The
+planted swap of phase 1 and phase 2 at int1, in its schematic and its layout alike, was
+caught (the step row read −1.5 to −0.6 mV on the patched copy). The design is not signed
+off.
 
-| Row | Limit | Measured (schematic) | Status |
-|---|---|---|---|
-| ota1 open-loop gain, phase-2 network, 10 Hz | ≥ 48 dB | 71.7 to 79.0 dB at 12 conditions | met |
-| ota1 loop phase margin, phase 2 | ≥ 60° | 76.4 to 79.5° at 12 | met |
-| ota1 common-mode loop phase margin | ≥ 45° | 81.5 to 82.3° at 12 | met |
-| ota2 loop phase margin, phase 2 | ≥ 60° | 91.2 to 93.1° at 12 | met |
-| ota2 common-mode loop phase margin | ≥ 45° | 90.4 to 91.7° at 12 | met |
-| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 35.6 to 64.3 ns at 12 (worst ss 1.08 V 0 °C) | met |
-| in-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 16.0 to 19.0 µVrms at 12 | met |
-| bias reference current after a 1 ms supply ramp | 5 to 20 µA | 7.62 to 14.87 µA at 12 | met |
-| bitstream mean at +0.25 FS, 256 cycles | 0.22 to 0.28 | 0.258 (tt), 0.250 (ss), 0.250 (ff) | met |
-| bitstream mean under mismatch, 4 samples at tt | 0.22 to 0.28 | 0.242 to 0.258 (v1 mean 120.1 to 145.0 mV) | met |
-| sine gain at −6 dBFS, 20 kHz, tt | ±0.5 dB | +0.22 dB | met |
-| supply power at tt | ≤ 0.85 mW | 0.524 mW | met |
-| comparator offset, 8 samples at tt (not binding) | none | sigma 4.26 mV, −8.07 to 5.13 mV | reported |
-| SNDR, swing agreement, decimator rows | | not built | the model and sinc3_decim come later |
+| Row | Limit | Measured | Source | Status |
+|---|---|---|---|---|
+| ota1 open-loop gain, phase-2 network, 10 Hz | ≥ 48 dB | 71.7 to 79.0 dB at 12 conditions | extracted int1 | met |
+| ota1 loop phase margin, phase 2 | ≥ 60° | 78.1 to 80.7° at 12 | extracted int1 | met |
+| ota1 common-mode loop phase margin | ≥ 45° | 83.2 to 84.0° at 12 | extracted int1 | met |
+| ota2 loop phase margin, phase 2 | ≥ 60° | 91.2 to 93.1° at 12 | schematic | met |
+| ota2 common-mode loop phase margin | ≥ 45° | 90.4 to 91.7° at 12 | schematic | met |
+| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 39.0 to 69.9 ns at 12 (worst ss 1.08 V 0 °C) | extracted int1 | met |
+| in-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 15.8 to 18.8 µVrms at 12 | extracted int1 | met |
+| bias reference current after a 1 ms supply ramp | 5 to 20 µA | 7.62 to 14.87 µA at 12 | schematic | met |
+| bitstream mean at +0.25 FS, 256 cycles | 0.22 to 0.28 | 0.250 (tt, ss and ff) | extracted int1 in the modulator | met |
+| bitstream mean under mismatch, 4 samples at tt | 0.22 to 0.28 | 0.242 to 0.250 (v1 mean 116.2 to 143.2 mV) | extracted int1 in the modulator | met |
+| sine gain at −6 dBFS, 20 kHz, tt | ±0.5 dB | +0.03 dB | extracted int1 in the modulator | met |
+| supply power at tt | ≤ 0.85 mW | 0.525 mW | extracted int1 in the modulator | met |
+| comparator offset, 8 samples at tt (not binding) | none | sigma 4.26 mV, −8.07 to 5.13 mV | schematic | reported |
+| SNDR, swing agreement, decimator rows | | not built | | the model and sinc3_decim come later |
 
-The project adds rows of its own for ota1's swing, the clock generator and the booster loops:
+The project adds rows of its own for ota1's swing, the clock generator, the booster loops
+and the drawn int1:
 
-| Row | Limit | Measured (schematic) | Status |
-|---|---|---|---|
-| ota1 open-loop gain at ±0.34 V per side (ota1_swing) | ≥ 42 dB | 48.7 to 77.3 dB at 12 (worst ff 1.08 V 85 °C) | met |
-| fastest 10–90% edge of a switch-gate phase | ≥ 1.0 ns | 1.09 to 1.80 ns at 12 | met |
-| time between one phase leaving conduction and the other entering it, 0.25 V from the rail | ≥ 0.5 ns | 0.87 to 2.68 ns at 12 | met |
-| non-overlap gap at mid-swing | 1.5 to 5 ns | 1.80 to 4.25 ns at 12 | met |
-| clock generator supply current | ≤ 40 µA | 4.8 to 7.3 µA at 12 | met |
-| ota1 NMOS- and PMOS-cascode booster loop margins | ≥ 45° | 52.6 to 55.5° and 63.8 to 71.6° at 12 | met |
-| ota2 NMOS-cascode booster loop margin | ≥ 45° | 61.4 to 65.0° at 12 | met |
-| ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 23.7 to 47.3 ns at 12 | met |
-| step of v1 over the measured phase 2 (int1_settle) | 490 to 510 mV | 499.5 to 499.7 mV at 12 | met |
-| fastest phase edge at fs, 1.32 V, 0 °C (`signoff/clkgen_crossed.toml`) | ≥ 1.0 ns | 1.16 ns | met |
-| phase overlap margin and smallest gap at fs, 1.32 V, 0 °C | ≥ 0.5 ns, ≥ 1.5 ns | 1.08 ns, 2.05 ns | met |
+| Row | Limit | Measured | Source | Status |
+|---|---|---|---|---|
+| ota1 open-loop gain at ±0.34 V per side (ota1_swing) | ≥ 42 dB | 48.5 to 77.4 dB at 12 (worst ff 1.08 V 85 °C) | extracted int1 | met |
+| fastest 10–90% edge of a switch-gate phase | ≥ 1.0 ns | 1.09 to 1.80 ns at 12 | schematic | met |
+| time between one phase leaving conduction and the other entering it, 0.25 V from the rail | ≥ 0.5 ns | 0.87 to 2.68 ns at 12 | schematic | met |
+| non-overlap gap at mid-swing | 1.5 to 5 ns | 1.80 to 4.25 ns at 12 | schematic | met |
+| clock generator supply current | ≤ 40 µA | 4.8 to 7.3 µA at 12 | schematic | met |
+| ota1 NMOS- and PMOS-cascode booster loop margins | ≥ 45° | 53.6 to 56.7° and 63.7 to 71.1° at 12 | extracted int1 | met |
+| ota2 NMOS-cascode booster loop margin | ≥ 45° | 61.4 to 65.0° at 12 | schematic | met |
+| ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 26.4 to 51.2 ns at 12 | extracted int1 | met |
+| step of v1 over the measured phase 2 (int1_settle) | 490 to 510 mV | 496.6 to 498.3 mV at 12 | extracted int1 | met |
+| Cs1/Ci1 of each half as drawn (`signoff/int1.toml`, int1_caps) | 0.495 to 0.505 | 0.4998 (P) and 0.4999 (N) at tt, ss and ff | extracted int1 | met |
+| int1 area (`signoff/int1.toml`) | ≤ 30,000 µm² | 29,476 µm² | layout | met |
+| fastest phase edge at fs, 1.32 V, 0 °C (`signoff/clkgen_crossed.toml`) | ≥ 1.0 ns | 1.16 ns | schematic | met |
+| phase overlap margin and smallest gap at fs, 1.32 V, 0 °C | ≥ 0.5 ns, ≥ 1.5 ns | 1.08 ns, 2.05 ns | schematic | met |
 
-The clkgen bench also prints the time by which P2 opens before the DAC selects (1.53 to
-2.99 ns at the 12 conditions) and the time from the last change of Y to the selects rising
-(4.43 to 8.65 ns, with the comparator clocked through the top cell's reset gate as in
-the modulator). The lockstep fit of mod_sine at tt gives an input weight of 0.4996 and
-a DAC weight of 0.2498 V with a residual of 0.011 mV, against 0.4990 and 0.2551 V before
-P2 opened ahead of the selects. A 256-cycle fit of one input period scatters by about
-±0.2 dB from run to run, which is why the sine gain reads +0.22 dB with those weights.
+Against the schematic without wire loads, the extraction costs int1 about 5 ns of settling
+and 0.3 to 0.6% of its step (design notes, int1 layout), and leaves the gain rows within
+0.2 dB. The clkgen bench also prints the time by which P2 opens before the DAC selects
+(1.53 to 2.99 ns at the 12 conditions) and the time from the last change of Y to the
+selects rising (4.43 to 8.65 ns, with the comparator clocked through the top cell's reset
+gate as in the modulator). The lockstep fit of mod_sine at tt gives an input weight of
+0.4997 and a DAC weight of 0.2498 V with a residual of 0.011 mV, against 0.4990 and
+0.2551 V in an earlier schematic run before P2 opened ahead of the selects. A 256-cycle
+fit of one input period scatters by about ±0.2 dB from run to run.
 
 ## Ports
 
@@ -174,31 +181,28 @@ on SIGNOFF FAIL or ERROR.
 
 ## Simulation cost
 
-The whole-modulator transient costs about 1,140 Newton iterations per clock: 1,101 to
-1,154 in the eight whole-modulator runs of each CI run named under Results (schematic,
-ngspice 45 with KLU, reltol 1e-3, a 2 ns step limit and a breakpoint every 1 ns through
-the 16 ns after each CLK edge), 1,136 in mod_dc at tt, or 2.1 to 2.7 CPU-s per clock in
-the four CI runs below (8 vCPU, AMD EPYC) with eight runs on its eight cores. About 300
-PSP transistors are evaluated at each time point, and most points fall in the two 16 ns
-windows of the breakpoint comb, because ngspice restarts with a short first-order step
-after each breakpoint. A breakpoint every 0.5 ns cost about 1,350 iterations per clock,
-and the same cells take about 910 without a comb, but a step across a gate edge can then
-stop the transient (design notes, Run time with the breakpoint comb, and Census with
-mismatch samples and a 1 ns comb).
+The whole-modulator transient costs about 1,140 Newton iterations per clock: 1,105 to
+1,144 in the eight whole-modulator runs of the CI run named under Results (extracted
+int1, ngspice 45 with KLU, reltol 1e-3, a 2 ns step limit and a breakpoint every 1 ns
+through the 16 ns after each CLK edge), as many as on the schematic before the layout.
+About 300 PSP transistors are evaluated at each time point, the 80 of int1 among them once
+their fingers are joined, and most points fall in the two 16 ns windows of the breakpoint
+comb, because ngspice restarts with a short first-order step after each breakpoint. A
+breakpoint every 0.5 ns cost about 1,350 iterations per clock, and the same cells take
+about 910 without a comb, but a step across a gate edge can then stop the transient
+(design notes, Run time with the breakpoint comb, and Census with mismatch samples and a
+1 ns comb).
 
-The four CI runs of these circuits on one machine, on the same day, printed 1,520,
-1,601, 1,408 and 1,426 s of wall time for `make test` on 8 cores and 8,592, 9,058, 7,762
-and 8,867 CPU-s (143, 151, 129 and 148 CPU-minutes) for the whole run (commits ba25092,
-dbce254, 6529360 and ad0040c), with the same Newton iterations in every whole-modulator
-run, against the 150 CPU-minutes that `make test` may take on the machine that runs it.
-The cost is at its limit, and stays in `signoff/pending` with these figures. The eight
-whole-modulator runs took 5,583, 6,255, 5,036 and 5,983 of those CPU-s. The unit tests
-took 6 to 8 minutes of wall time, most of it
-three runs of the loop-margin test, whose held operating point is found only by the
-transient fallback. The planted phase swap reruns int1_settle at the 12 conditions. CPU
-seconds differ between the machines used here: the whole modulator took 1.9 to 2.3 ms per
-Newton iteration on this one and about 3.3 ms on the slower one of earlier runs (eight
-runs on eight cores each), where an earlier CI run with the 0.5 ns comb took 232
-CPU-minutes. Scaled by that ratio, these runs would take about 220 to 230 CPU-minutes
-there, close to two hours of wall time on two cores, which is at the edge of CI's 120
-minutes.
+That CI run printed 1,057 s of wall time for `make test` on 8 cores and 6,428 CPU-s
+(107.1 CPU-minutes) for the whole run, of which the eight whole-modulator runs took 4,039
+CPU-s at 1.49 ms per Newton iteration, and the unit tests 3.5 minutes of wall time. Four
+earlier CI runs of the schematic on the same day, at the same iterations per clock, took
+143, 151, 129 and 148 CPU-minutes (commits ba25092, dbce254, 6529360 and ad0040c) at 1.9
+to 2.3 ms per iteration, against the 150 CPU-minutes that `make test` may take on the
+machine that runs it. CPU seconds per iteration vary that much between the machines and
+runs here, and on the slowest seen (about 3.3 ms per iteration) this run would take about
+230 CPU-minutes, close to two hours of wall time on two cores, at the edge of CI's 120
+minutes. The cost therefore stays in `signoff/pending` with these figures. The planted
+phase swap rebuilds and extracts the layout and reruns int1_settle at the 12 conditions
+(77 s of wall time); the drawn int1's DRC, LVS, extraction and layout fault take under a
+minute.
