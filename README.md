@@ -195,7 +195,9 @@ about 910 without a comb, but a step across a gate edge can then stop the transi
 
 That CI run printed 1,057 s of wall time for `make test` on 8 cores and 6,428 CPU-s
 (107.1 CPU-minutes) for the whole run, of which the eight whole-modulator runs took 4,039
-CPU-s at 1.49 ms per Newton iteration, and the unit tests 3.5 minutes of wall time. Four
+CPU-s at 1.49 ms per Newton iteration, and the unit tests 3.5 minutes of wall time. A
+second run on commit 5d3e422, which changed only documents, printed 980 s and 6,086 CPU-s
+(101.4 CPU-minutes) with the same verdicts. Four
 earlier CI runs of the schematic on the same day, at the same iterations per clock, took
 143, 151, 129 and 148 CPU-minutes (commits ba25092, dbce254, 6529360 and ad0040c) at 1.9
 to 2.3 ms per iteration, against the 150 CPU-minutes that `make test` may take on the
