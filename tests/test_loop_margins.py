@@ -2,18 +2,12 @@
 
 import cmath
 import math
-import os
-import pathlib
 import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech" / "ngspice" / "models"
-OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
-STDCELL = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+import kit
+from kit import ROOT
 
 # The bench reads the sign of a loop from its real part at 3 MHz, so the loop must lag by
 # less than 90 degrees there: a low DC gain with its first pole at 300 kHz.
@@ -65,42 +59,14 @@ def margin(loop, params):
 
 def run_deck(folder, params, inverted=False):
     """Run ota1_ac at tt with the test amplifier in place of ota1; return its figures and log."""
-    if not MODELS.is_dir():
-        pytest.fail(f"kit models not found under {MODELS}")
     amplifier = (ROOT / "tests" / "cases" / "two_pole_ota1.spice").read_text()
     if inverted:
         amplifier = amplifier.replace("(v(INP) - v(INN))", "(v(INN) - v(INP))")
     header = "".join(f".param {name}={value}\n" for name, value in params.items())
     (folder / "ota1.spice").write_text(header + amplifier)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n"
-        + "".join(f"osdi {OSDI / name}\n" for name in ["psp103.osdi", "r3_cmc.osdi"])
-        + f"setcs sourcepath = ( $sourcepath {ROOT} )\n"
-    )
+    cells = [ROOT / "cells" / f"{name}.spice" for name in ["bias", "clkgen", "ota2", "comparator"]]
     body = (ROOT / "benches" / "ota1_ac.sp").read_text().splitlines()[1:]
-    cells = "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in ["bias", "clkgen", "ota2", "comparator"])
-    deck = (
-        "ota1_ac on a two-pole test amplifier\n"
-        f".lib {MODELS / 'cornerMOSlv.lib'} mos_tt\n"
-        f".lib {MODELS / 'cornerRES.lib'} res_typ\n"
-        f".lib {MODELS / 'cornerCAP.lib'} cap_typ\n"
-        f".include {STDCELL}\n"
-        ".options method=gear reltol=1e-3\n"
-        + cells
-        + f".include {folder / 'ota1.spice'}\n"
-        + "\n".join(body)
-        + "\n"
-    )
-    (folder / "deck.sp").write_text(deck)
-    print(f"running ngspice in {folder}", flush=True)
-    # the held rig reads its own deck again, so the deck must be the last argument
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    figures = {}
-    for match in re.finditer(r"^(\w+) = (\S+)$", log, re.MULTILINE):
-        figures[match.group(1)] = float(match.group(2))
-    return figures, log
+    return kit.run_deck(folder, "ota1_ac on a two-pole test amplifier", [*cells, folder / "ota1.spice"], body)
 
 
 def settled_outputs(folder):
