@@ -32,6 +32,13 @@ proc draw_int1_sc {} {
         vwire metal2 $x [dict get $dev gy] $ytrack
         via $x $ytrack 2 3
     }}
+    set join {{y a colsA b colsB} {
+        # strap the columns of two devices at y and run one bar across both
+        strap $a $colsA $y
+        strap $b $colsB $y
+        set xs [lsort -real [concat $colsA $colsB]]
+        hwire metal2 $y [lindex $xs 0] [lindex $xs end]
+    }}
     set tap {{dev cols y} {
         # strap columns on Metal2 and join the Metal3 track at y
         strap $dev $cols $y
@@ -210,12 +217,8 @@ proc draw_int1_sc {} {
     }
 
     # Wire the sampling nodes BP and BN
-    strap $ms1p [lindex [dict get $ms1p cols] 0] 4.0
-    strap $ms2p [lindex [dict get $ms2p cols] 1] 4.0
-    hwire metal2 4.0 [lindex [dict get $ms2p cols] 1] [lindex [dict get $ms1p cols] 0]
-    strap $ms1n [lindex [dict get $ms1n cols] 1] 4.0
-    strap $ms2n [lindex [dict get $ms2n cols] 1] 4.0
-    hwire metal2 4.0 [lindex [dict get $ms1n cols] 1] [lindex [dict get $ms2n cols] 1]
+    apply $join 4.0 $ms1p [lindex [dict get $ms1p cols] 0] $ms2p [lindex [dict get $ms2p cols] 1]
+    apply $join 4.0 $ms1n [lindex [dict get $ms1n cols] 1] $ms2n [lindex [dict get $ms2n cols] 1]
     foreach {x net} [list [expr {$xc - 7.0}] BP [expr {$xc + 7.0}] BN] {
         via $x 4.0 2 3
         vwire metal3 $x 4.0 $padLevel($net)
@@ -223,12 +226,8 @@ proc draw_int1_sc {} {
     }
 
     # Wire the summing nodes
-    strap $ms2p [sd_cols $ms2p d] 6.3
-    strap $mrp [lindex [dict get $mrp cols] 1] 6.3
-    hwire metal2 6.3 [lindex [dict get $mrp cols] 1] [lindex [dict get $ms2p cols] 2]
-    strap $ms2n [sd_cols $ms2n d] 6.3
-    strap $mrn [lindex [dict get $mrn cols] 0] 6.3
-    hwire metal2 6.3 [lindex [dict get $ms2n cols] 0] [lindex [dict get $mrn cols] 0]
+    apply $join 6.3 $ms2p [sd_cols $ms2p d] $mrp [lindex [dict get $mrp cols] 1]
+    apply $join 6.3 $ms2n [sd_cols $ms2n d] $mrn [lindex [dict get $mrn cols] 0]
     foreach {x net} [list [expr {$xc - 12.0}] SUMN [expr {$xc + 12.0}] SUMP] {
         via $x 6.3 2 3
         vwire metal3 $x 0.15 $padLevel($net)
