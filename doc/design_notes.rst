@@ -616,7 +616,7 @@ One device for every finger
 
 Wire loads of the schematic
    The estimated wire loads of the schematic (0.15 fF per µm of expected
-   route) were 10 to 40 times smaller than what the extraction holds. The
+   route) were 7 to 55 times smaller than what the extraction holds. The
    table gives the wiring capacitance of each net to every other net, from
    ``make extract`` of the layout as committed, against the estimate it
    replaces.
@@ -638,9 +638,10 @@ Wire loads of the schematic
    CMC       109 fF        2 fF
    ========  ============  ==========
 
-   The largest parts are the coupling of the two outputs (82 fF, half of it
-   between neighbouring Ci1 plates of the array and the rest along the
-   interdigitated cascodes and loads of ota1), the two summing nodes to each
+   The largest parts are the coupling of the two outputs (82 fF: 46 fF in
+   the capacitor array with its tracks and 36 fF along the interdigitated
+   cascodes and loads of ota1, from extractions of each part alone), the
+   two summing nodes to each
    other (17 fF) and the ota1 inputs to the TAIL node under their gate
    wiring (37 and 39 fF). At tt the extraction slowed int1's settling from
    53.0 to 57.8 ns at 1.08 V and 0 °C and lowered the integrator step from
@@ -649,6 +650,27 @@ Wire loads of the schematic
    2026-12-21). The capacitor ratio as drawn is 0.4998 (int1_caps), so the
    step is not lost in the array; the lockstep fit of mod_sine gives the
    same DAC weight as before the layout (0.2498 V).
+
+Phase swap on the drawn int1
+   The planted swap of phase 1 and phase 2 patched only cells/int1.spice.
+   Once the benches simulate the extraction of the layout, that patch no
+   longer reaches the simulated netlist, and the copy's schematic no longer
+   matches its extraction. The patch now makes the same slip in the layout
+   script's pin names too, and the fault's build remakes the layout and its
+   extraction (``make extract``), so LVS still matches and int1_settle sees
+   the swap (−1.5 to −0.6 mV of step at the 12 conditions).
+
+Capacitor ratio as drawn
+   signoff/int1.toml first held only the area, and signoff refused it: a
+   configuration of kind analog needs a binding row that a bench measures.
+   The row on int1 alone is now its capacitor ratio (int1_caps). Its first
+   version drove each input in phase 1 and read the charge into VCMI, which
+   both halves share, so the charge that one half's input couples into the
+   other half's top plate counted with the wrong sign. It now holds phase 2
+   and reads the difference of the charges into the two summing nodes, as
+   a differential step moves them: 0.4998 against 0.5002 before. Its tests
+   run the deck on the schematic with a Ci1 unit taken from one half and a
+   Cs1 unit from the other.
 
 Census with the extracted int1
    The extraction moves every trajectory of the whole modulator, so the

@@ -255,7 +255,8 @@ Euler and a powered-down start.
        CLK edge, a breakpoint comb every 1 ns instead of every 0.5 ns, and
        ``make test`` within 150 CPU-minutes (143, 151, 129 and 148 in four
        CI runs of the same circuits, about 1,140 Newton iterations per clock,
-       so still listed at its limit).
+       and 107 and 101 with the drawn int1 on a faster machine at the same
+       iterations, so still listed at its limit).
      - The CPU total that ``.ci/run`` prints, and the Newton iterations per
        clock in the README
    * - R5

@@ -68,15 +68,16 @@ and the drawn int1:
 | fastest phase edge at fs, 1.32 V, 0 °C (`signoff/clkgen_crossed.toml`) | ≥ 1.0 ns | 1.16 ns | schematic | met |
 | phase overlap margin and smallest gap at fs, 1.32 V, 0 °C | ≥ 0.5 ns, ≥ 1.5 ns | 1.08 ns, 2.05 ns | schematic | met |
 
-Against the schematic without wire loads, the extraction costs int1 about 5 ns of settling
-and 0.3 to 0.6% of its step (design notes, int1 layout), and leaves the gain rows within
-0.2 dB. The clkgen bench also prints the time by which P2 opens before the DAC selects
-(1.53 to 2.99 ns at the 12 conditions) and the time from the last change of Y to the
-selects rising (4.43 to 8.65 ns, with the comparator clocked through the top cell's reset
-gate as in the modulator). The lockstep fit of mod_sine at tt gives an input weight of
-0.4997 and a DAC weight of 0.2498 V with a residual of 0.011 mV, against 0.4990 and
-0.2551 V in an earlier schematic run before P2 opened ahead of the selects. A 256-cycle
-fit of one input period scatters by about ±0.2 dB from run to run.
+Against the schematic with its estimated wire loads (CI run of commit ad0040c), the
+extraction moved the worst settling from 64.3 to 69.9 ns, the step from 499.5 to 499.7 mV
+to 496.6 to 498.3 mV, and the gain rows by 0.2 dB or less (design notes, int1 layout). The
+clkgen bench also prints the time by which P2 opens before the DAC selects (1.53 to 2.99
+ns at the 12 conditions) and the time from the last change of Y to the selects rising
+(4.43 to 8.65 ns, with the comparator clocked through the top cell's reset gate as in the
+modulator). The lockstep fit of mod_sine at tt gives an input weight of 0.4997 and a DAC
+weight of 0.2498 V with a residual of 0.011 mV, against 0.4990 and 0.2551 V in an earlier
+schematic run before P2 opened ahead of the selects. A 256-cycle fit of one input period
+scatters by about ±0.2 dB from run to run.
 
 ## Ports
 
@@ -197,9 +198,8 @@ That CI run printed 1,057 s of wall time for `make test` on 8 cores and 6,428 CP
 (107.1 CPU-minutes) for the whole run, of which the eight whole-modulator runs took 4,039
 CPU-s at 1.49 ms per Newton iteration, and the unit tests 3.5 minutes of wall time. A
 second run on commit 5d3e422, which changed only documents, printed 980 s and 6,086 CPU-s
-(101.4 CPU-minutes) with the same verdicts. Four
-earlier CI runs of the schematic on the same day, at the same iterations per clock, took
-143, 151, 129 and 148 CPU-minutes (commits ba25092, dbce254, 6529360 and ad0040c) at 1.9
+(101.4 CPU-minutes) with the same verdicts. Four earlier CI runs of the schematic on the
+same day, at the same iterations per clock, took 143, 151, 129 and 148 CPU-minutes (commits ba25092, dbce254, 6529360 and ad0040c) at 1.9
 to 2.3 ms per iteration, against the 150 CPU-minutes that `make test` may take on the
 machine that runs it. CPU seconds per iteration vary that much between the machines and
 runs here, and on the slowest seen (about 3.3 ms per iteration) this run would take about
