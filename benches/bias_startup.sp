@@ -19,8 +19,13 @@ Cw_vcmo vcmo 0 5f
 Cw_vcmi vcmi 0 5f
 
 .control
-save i(vib1) vcmo vcmi
+save v(vdd) i(vib1) vcmo vcmi
 tran 1u 1.11m
+
+* keep the start-up for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata bias_startup.txt v(vdd) i(vib1) v(vcmo) v(vcmi)
 
 * read 100 us after the ramp
 let iref = i(vib1)*1e6

@@ -59,7 +59,7 @@ Rbrk brk 0 1meg
 .options klu rshunt=1e12
 
 .control
-save v(clk) v(y) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) i(vdd)
+save v(clk) v(y) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd)
 let tstop = ncycles*tclk + 2e-9
 tran 0.5n $&tstop 0 2n uic
 

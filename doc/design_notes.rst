@@ -1227,3 +1227,35 @@ Known answer of the loop-margin measurement
    small' at CLK), so the deck gives no figures. The runs with a gain of 100
    and with the inverted amplifier still give their answers. The test with
    a gain of 200 stays in as a listed miss (xfail, in signoff/pending).
+
+Real-number model
+-----------------
+
+Parameters ignored by Icarus
+   The model first matched each parameter name of its file in a ``case``
+   statement on a string. Icarus 13 compiles that, but at run time it
+   reports an operand width mismatch, matches no branch and carries on, so
+   an unknown name passed without an error, and no name could be trusted to
+   have been set. The unit test of an unknown parameter showed it. The names
+   are now matched in an ``if`` chain, and tests check that a DAC weight of
+   0.125 V and a flat 40 dB gain table change the model's output exactly as
+   the difference equations say.
+
+End of the stimulus file
+   Read with ``$fscanf``, the end of a stimulus file gave a count of 0
+   rather than -1, so the model stopped on a 'garbled' line after the last
+   one, and a ``%d`` field read ``x`` as a valid Y. Each line is now read
+   with ``$fgets`` and ``$sscanf``, and a Y or RST that is unknown stops the
+   run.
+
+Drift in lockstep
+   The first lockstep run at tt drifted from the transistors by up to 46 mV
+   over the 200 cycles, and the swing error was 6.3% (+505/-606 mV against
+   +500/-646 mV), inside the 10% of the specification but far above what the
+   weights allow. The weight fit of the model bench also finds a constant
+   step each cycle, -0.20 mV in int1 and -0.06 mV in int2 at tt, which the
+   switches' charge leaves, and the first model left it out. In the free
+   loop it acts as an input offset of 0.4 mV, which the loop removes, but in
+   lockstep with the transistors' Y it adds up. With the step in the model
+   the same run agrees within 0.95%, the largest difference being 7 mV
+   (scratch run of the tt bench, 2026-12-21).
