@@ -12,7 +12,7 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all sim test unit layout extract signoff bench census crossed clean
+.PHONY: all sim test unit layout extract signoff bench census crossed doc-runs plots recovery clean
 
 all: test
 
@@ -62,6 +62,31 @@ extract: build/layout/int1_pex.spice
 build/layout/int1_pex.spice: build/layout/int1.gds scripts/merge_fingers.py cells/int1.spice cells/ota1.spice signoff/int1.toml
 	$(SIGNOFF) extract signoff/int1.toml int1
 	$(PYTHON) scripts/merge_fingers.py build/extracted/int1.spice $@
+
+# datasheet plots from one run of their benches at tt (outside CI)
+DOC_RUN := build/doc/spec
+PLOTS := doc/spectrum.png doc/swing_histogram.png doc/int1_settling.png doc/bias_startup.png
+
+doc-runs: extract
+	$(SIGNOFF) sim signoff/watsd2.toml model int1_settle bias_startup --corner tt --out build/doc
+
+plots: $(PLOTS) doc/int1_layout.png
+
+doc/spectrum.png: scripts/plot_spectrum.py
+	$(PYTHON) scripts/plot_spectrum.py $(DOC_RUN)/model/tt/model/swing/bits.txt $@
+
+doc/swing_histogram.png: scripts/plot_swing.py
+	$(PYTHON) scripts/plot_swing.py $(DOC_RUN)/model/tt/lockstep/v1_transistor.txt $(DOC_RUN)/model/tt/model/swing/v1.txt $@
+
+doc/int1_settling.png: scripts/plot_waveforms.py
+	$(PYTHON) scripts/plot_waveforms.py settle $(DOC_RUN)/int1_settle/tt/int1_settle.txt $@
+
+doc/bias_startup.png: scripts/plot_waveforms.py
+	$(PYTHON) scripts/plot_waveforms.py startup $(DOC_RUN)/bias_startup/tt/bias_startup.txt $@
+
+# overload and reset recovery of the model with the block parameters of the tt run
+recovery:
+	$(PYTHON) scripts/model_recovery.py --params $(DOC_RUN)/model/tt/model/swing/params.txt --out build/recovery
 
 # picture of the layout for the datasheet, with KLayout's Python
 doc/int1_layout.png: build/layout/int1.gds scripts/layout_png.py
