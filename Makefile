@@ -79,10 +79,10 @@ doc/swing_histogram.png: scripts/plot_swing.py
 	$(PYTHON) scripts/plot_swing.py $(DOC_RUN)/model/tt/lockstep/v1_transistor.txt $(DOC_RUN)/model/tt/model/swing/v1.txt $@
 
 doc/int1_settling.png: scripts/plot_waveforms.py
-	$(PYTHON) scripts/plot_waveforms.py settle $(DOC_RUN)/int1_settle/tt/int1_settle.txt $@
+	$(PYTHON) scripts/plot_waveforms.py settle $(DOC_RUN)/int1_settle/tt_temp_0_vdd_1.08/int1_settle.txt $@
 
 doc/bias_startup.png: scripts/plot_waveforms.py
-	$(PYTHON) scripts/plot_waveforms.py startup $(DOC_RUN)/bias_startup/tt/bias_startup.txt $@
+	$(PYTHON) scripts/plot_waveforms.py startup $(DOC_RUN)/bias_startup/tt_temp_0_vdd_1.08/bias_startup.txt $@
 
 # overload and reset recovery of the model with the block parameters of the tt run
 recovery:

@@ -1259,3 +1259,42 @@ Drift in lockstep
    lockstep with the transistors' Y it adds up. With the step in the model
    the same run agrees within 0.95%, the largest difference being 7 mV
    (scratch run of the tt bench, 2026-12-21).
+
+Model bench cost
+   The model bench runs ota1_swing, ota2_swing, int1_settle and int1_noise
+   at the four conditions of each corner, the weight and comparator runs at
+   the corner's own, and a 243-cycle transistor run. At ss and ff it took
+   1,020 and 1,060 s of one core (2026-12-21, beside two other jobs), of
+   which the transistor run was about 460 s (268,000 to 270,000 Newton
+   iterations, 1,100 to 1,110 per clock) and the block runs about 100 s per
+   condition. The first model interpolated its gain tables by a linear
+   search, and Icarus took 18 s for each 2¹⁶-cycle run; a search by halving
+   gives the same bits in 8.5 s.
+
+sinc3_decim
+-----------
+
+Enables hidden from the reset run
+   The combs' enables were first written as ``if (decimate)``. With the
+   phase counter left out of reset, Icarus treated the unknown strobe as
+   false, kept the registers as they were, and the reset run saw no unknown
+   output. Each enable is now a select (``decimate ? new : old``), so an
+   unknown strobe makes the registers unknown, and the test that leaves the
+   counter out of reset counts unknown outputs.
+
+Output word
+   The first output stage weighted Y as +1 and -1 and mapped the window's
+   sum onto ±2²¹, which left the word's last bit always 0 and needed the top
+   code saturated. The word is now the sum of Y counted as 0 and 1 less
+   2²⁰, so full scale is ±2²⁰, every code is used, and no input can wrap it.
+
+Routing time
+   The flow's own routing tracks miss the standard cells' grid, and routing
+   took 7 min 50 s of wall time and 14 CPU-minutes. With tracks at 0.48 µm
+   by 0.42 µm on Metal1 to Metal5 and a layer adjustment of 0.3
+   (flow/sinc3_decim), it takes 2 min 23 s.
+
+Clock period in the SDC
+   The platform reads the clock period from a literal ``-period`` in the
+   SDC to set the synthesis delay target. Given through a Tcl variable it
+   read 0, and ABC ran with no delay target, so the period is written out.

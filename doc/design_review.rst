@@ -29,8 +29,8 @@ second table, come from a review of the first cut on transistors.
      - high
      - ota1 gives ±0.36 V per side with 40 dB or more at every supply, its
        output stack in weak inversion. The model takes gain against swing.
-     - ota1_swing at 12 conditions (row R1), and the model bench, not built
-       yet
+     - ota1_swing at 12 conditions (row R1), and the model bench, which
+       takes ota1's and ota2's gain against swing at four conditions a corner
    * - 3
      - Held in phase 2, the summing and CMFB nodes touch only capacitors,
        gates and open switches, so a plain .op sets them by leakage and can
@@ -48,7 +48,8 @@ second table, come from a review of the first cut on transistors.
      - high
      - The model runs in lockstep with the transistor run from its Y and
        input samples, and v1 is sampled once a cycle at the end of phase 1.
-     - The model bench, not built yet.
+     - The model bench (swing_error_pct), and the planted reversal of int1's
+       DAC references, which its weight fit refuses
    * - 5
      - At ss with wcs capacitors, 250 µS of input gm and 60° of margin give
        84 ns of settling.
@@ -114,8 +115,9 @@ second table, come from a review of the first cut on transistors.
      - high
      - The SNDR tone is a coherent odd bin near 3 kHz (bin 37 of 2¹⁶), so
        harmonics two to six are in band.
-     - The model bench, not built yet. Its SNDR script must be tested with a
-       known third harmonic.
+     - The model bench, and the tests of its SNDR script (the ideal NTF and
+       STF, a known third harmonic at −70 dBc, a factor of 2 in amplitude,
+       garbled and missing records)
    * - 14
      - SNDR is only evaluated at ss 1.08 V 0 °C and ff 1.32 V 85 °C, but the
        output stack is squeezed most at 1.08 V and 85 °C.
@@ -123,7 +125,7 @@ second table, come from a review of the first cut on transistors.
      - The model bench takes gain against swing, settling and noise at
        1.08 V and 1.32 V and at 0 °C and 85 °C for each process corner, and
        prints the lowest SNDR.
-     - The model bench, not built yet.
+     - The model bench at tt, ss and ff
    * - 15
      - Settling timed against the end of an ordinary phase 2 hides a slow
        tail. A 0.4% tail with a 100 ns time constant reads about 70 ns

@@ -138,26 +138,35 @@ module sdm2_loop (
 
   // Interpolate the gain in dB. Beyond the swept outputs the gain of the last point
   // holds, and the output is held at the sweep's end by limit_output.
+  function automatic real volts_at(input int stage, input int i);
+    return stage == 1 ? gain1_volts[i] : gain2_volts[i];
+  endfunction
+
+  function automatic real db_at(input int stage, input int i);
+    return stage == 1 ? gain1_db[i] : gain2_db[i];
+  endfunction
+
   function automatic real open_loop_gain(input int stage, input real volts);
-    real x [MAX_POINTS];
-    real db [MAX_POINTS];
     int points;
+    int low;
+    int high;
+    int middle;
     real share;
     points = stage == 1 ? gain1_points : gain2_points;
     if (points == 0) return NO_LIMIT;
-    for (int i = 0; i < points; i++) begin
-      x[i] = stage == 1 ? gain1_volts[i] : gain2_volts[i];
-      db[i] = stage == 1 ? gain1_db[i] : gain2_db[i];
+    if (volts <= volts_at(stage, 0)) return 10.0 ** (db_at(stage, 0) / 20.0);
+    if (volts >= volts_at(stage, points - 1)) return 10.0 ** (db_at(stage, points - 1) / 20.0);
+
+    // find the interval by halving
+    low = 0;
+    high = points - 1;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (volts < volts_at(stage, middle)) high = middle;
+      else low = middle;
     end
-    if (volts <= x[0]) return 10.0 ** (db[0] / 20.0);
-    if (volts >= x[points - 1]) return 10.0 ** (db[points - 1] / 20.0);
-    for (int i = 1; i < points; i++) begin
-      if (volts <= x[i]) begin
-        share = (volts - x[i - 1]) / (x[i] - x[i - 1]);
-        return 10.0 ** ((db[i - 1] + share * (db[i] - db[i - 1])) / 20.0);
-      end
-    end
-    return 10.0 ** (db[points - 1] / 20.0);
+    share = (volts - volts_at(stage, low)) / (volts_at(stage, high) - volts_at(stage, low));
+    return 10.0 ** ((db_at(stage, low) + share * (db_at(stage, high) - db_at(stage, low))) / 20.0);
   endfunction
 
   function automatic real limit_output(input int stage, input real volts);

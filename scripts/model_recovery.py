@@ -20,10 +20,13 @@ RESET_CYCLES = 2
 AMPLITUDE = 0.25
 TONE_BIN = 37
 RECORD = 2 ** 16
+# a free-running loop's peaks move from cycle to cycle, so the range gets a margin
+RANGE_MARGIN = 1.1
 
 
 def recovery_cycles(states, reference, after):
-    """Cycles from index after until v1 and v2 stay inside the reference run's range.
+    """Cycles from index after until v1 and v2 stay inside the reference run's range
+    widened by RANGE_MARGIN.
 
     states and reference are arrays of rows (Y, v1, v2), one a cycle. Returns None
     if the run never settles back inside that range.
@@ -34,7 +37,7 @@ def recovery_cycles(states, reference, after):
         raise wave.MeasureError("the two runs must have equal rows of Y, v1 and v2")
     if not 0 <= after < states.shape[0]:
         raise wave.MeasureError("the event lies outside the run")
-    limits = np.abs(reference[:, 1:]).max(axis=0)
+    limits = RANGE_MARGIN * np.abs(reference[:, 1:]).max(axis=0)
     outside = np.any(np.abs(states[after:, 1:]) > limits, axis=1)
     if not outside.any():
         return 0
@@ -120,7 +123,7 @@ def main(argv):
 
     if overload is None or reset is None:
         raise wave.MeasureError("the loop did not return inside its normal range by the end of the run")
-    print("cycles until v1 and v2 stay inside the range of the undisturbed run:")
+    print(f"cycles until v1 and v2 stay inside {RANGE_MARGIN} times the range of the undisturbed run:")
     wave.report("overload_recovery_cycles", overload)
     wave.report("reset_recovery_cycles", reset)
 

@@ -174,6 +174,18 @@ def test_recovery_known_answer_both_orders():
         model_recovery.recovery_cycles(states[:, :2], reference[:, :2], 50)
 
 
+def test_recovery_range_has_its_margin():
+    reference = np.zeros((100, 3))
+    reference[:, 1] = 0.5 * np.sin(np.arange(100))
+    reference[:, 2] = 0.4 * np.cos(np.arange(100))
+    limit = np.abs(reference[:, 1]).max()
+    states = reference.copy()
+    states[50:60, 1] = 1.08 * limit
+    assert model_recovery.recovery_cycles(states, reference, 50) == 0
+    states[50:60, 1] = 1.12 * limit
+    assert model_recovery.recovery_cycles(states, reference, 50) == 10
+
+
 def test_probe_renamed_into_flat_cell():
     bodies = {"int1": ["X1 xota_vbn a b c sg13_lv_nmos w=1u l=1u\n"], "int2": ["XOTA a b ota2\n"]}
     lines = ["Xint1 a b c", "+ d int1", "Xint2 a b int2",

@@ -18,19 +18,18 @@ the 1.2 V supply.
 
 ## Results
 
-The figures below come from one CI run (`.ci/run` on a clean clone of commit 53530d1
-with an empty HOME, 2026-12-21). Every bench that holds the first integrator simulates
-the extraction of its drawn layout (Magic's, with the fingers of each transistor joined);
-bias, clkgen, ota2 and the comparator are schematics. The Source column says which.
-Each row is judged at the tt, ss and ff corners, and where the table says 12 conditions at
-1.08 and 1.32 V and at 0 and 85 °C at each of them. That run ended in SIGNOFF PASS for
-the drawn int1 (`signoff/int1.toml`: DRC, LVS, extraction, its capacitor ratio and area,
-and the planted layout fault caught) and for the clock generator at its crossed corner,
-and in SIGNOFF OPEN for the modulator: every row it failed is a row of the real-number
-model or of sinc3_decim, which are not built yet and stand in `signoff/pending`. The
-planted swap of phase 1 and phase 2 at int1, in its schematic and its layout alike, was
-caught (the step row read −1.5 to −0.6 mV on the patched copy). The design is not signed
-off.
+The datasheet (doc/datasheet.md) lists every row with its figure, its source and the run
+that made it, and holds the plots. The figures below come from one CI run (`.ci/run` on a
+clean clone of commit 53530d1 with an empty HOME, 2026-12-21), except the model and
+decimator rows, which come from runs of this release's sources named in the datasheet.
+Every bench that holds the first integrator simulates the extraction of its drawn layout
+(Magic's, with the fingers of each transistor joined); bias, clkgen, ota2 and the
+comparator are schematics. The Source column says which. Each row is judged at the tt,
+ss and ff corners, and where the table says 12 conditions at 1.08 and 1.32 V and at 0 and
+85 °C at each of them. The four planted faults (phase 1 and phase 2 swapped at int1, the
+references of int1's DAC reversed, a Cs1 unit wired to Ci1 in the layout, a comb delay
+dropped from the decimator) are each caught by the row they aim at. The design is not
+signed off while `signoff/pending` holds a row.
 
 | Row | Limit | Measured | Source | Status |
 |---|---|---|---|---|
@@ -47,7 +46,13 @@ off.
 | sine gain at −6 dBFS, 20 kHz, tt | ±0.5 dB | +0.03 dB | extracted int1 in the modulator | met |
 | supply power at tt | ≤ 0.85 mW | 0.525 mW | extracted int1 in the modulator | met |
 | comparator offset, 8 samples at tt (not binding) | none | sigma 4.26 mV, −8.07 to 5.13 mV | schematic | reported |
-| SNDR, swing agreement, decimator rows | | not built | | the model and sinc3_decim come later |
+| SNDR at −6 dBFS over 20 kHz, lowest of 1.08/1.32 V and 0/85 °C | ≥ 74 dB | 78.92 (tt), 78.98 (ss), 78.25 dB (ff) | model | met |
+| peak v1 of the model against the transistors, 200 cycles at −6 dBFS | ≤ 10% | 1.00% (tt), 0.54% (ss), 1.09% (ff) | model and extracted int1 in the modulator | met |
+| SNDR at tt, stretch | 80 dB | 78.92 dB | model | not met (stretch, gates nothing) |
+| dynamic range at tt, −60 dBFS input, stretch | 84 dB | 85.63 dB | model | met |
+| sinc3_decim self-checking bench and reset run | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | met |
+| sinc3_decim setup and hold slack, slow and fast, 5% derate | ≥ 0 | 77.48 ns and 0.100 ns | routed netlist | met |
+| sinc3_decim detailed route violations | 0 | 0 | routed layout | met |
 
 The project adds rows of its own for ota1's swing, the clock generator, the booster loops
 and the drawn int1:
@@ -87,13 +92,18 @@ scatters by about ±0.2 dB from run to run.
 | VINP, VINN | analog in | common mode 0.6 V ± 50 mV | differential input, full scale ±0.5 V differential, source up to 1 kΩ per side |
 | VREFP, VREFN | analog in | 0.85 V and 0.35 V | reference, 50 Ω source; VREFP − VREFN sets full scale |
 | CLK | digital in | CMOS | 5.12 MHz, duty cycle 48 to 52%, 1 ns edges |
-| RST | digital in | CMOS, active high | clears both integrators and the comparator's latch, and holds the comparator in reset, so Y stays low |
+| RST | digital in | CMOS, active high | clears both integrators, the comparator's latch and the decimator, and holds the comparator in reset, so Y stays low |
 | Y | digital out | CMOS | bitstream, valid from 5 ns after CLK falls until the next fall |
+| DOUT[21:0] | digital out | CMOS | sinc3_decim word, two's complement, full scale ±2²⁰ |
+| DVALID | digital out | CMOS | high for one CLK period with each new word, every 128 clocks |
 
 While CLK is high (phase 1) Cs1 samples the input and Cs2 samples v1. When CLK falls the
 comparator resolves v2 and its latch holds Y for one period. While CLK is low (phase 2)
 the input plates of Cs1 and Cs2 are switched to VREFP or VREFN as Y selects, and both
 integrators integrate. A Y of 1 means v2 was positive and subtracts VREFP − VREFN.
+sinc3_decim (rtl/sinc3_decim.sv) registers Y on the rising edge of CLK and gives a word
+DOUT = (sum of the window's Y counted as 0 and 1) − 2²⁰, so that DOUT/2²⁰ is the input
+over full scale on average. After RST falls DVALID first rises at the 386th rising edge.
 
 ## Layout of int1
 
@@ -137,6 +147,9 @@ You need these tools on the machine:
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models and the sg13g2_stdcell SPICE netlists |
 | GNU make, Python 3 | the commands below, and NumPy, pytest and pytest-xdist from `requirements.txt` |
 | Magic 8.3, Netgen, KLayout | drawing int1 (Magic), and through `signoff` its DRC (KLayout), LVS (Magic and Netgen) and extraction; KLayout's Python module (`$PYTHON_EXE`) adds EXTBlock to the GDS and draws the layout picture |
+| Icarus Verilog 13 | the real-number model and the decimator's bench and reset run |
+| OpenROAD flow scripts under `$FLOW_HOME`, with Yosys and OpenROAD | sinc3_decim from RTL to a routed layout on sg13g2_stdcell |
+| matplotlib (`requirements-plots.txt`) | the datasheet plots (`make plots`), outside CI |
 
 On a fresh machine:
 
@@ -162,6 +175,9 @@ and fs corners, each at 1.08 V and 85 °C and at 1.32 V and 0 °C. On 2026-12-21
 was met at all eight crossings (design notes, Crossed corners). The crossing that once
 failed, fs at 1.32 V and 0 °C, is kept in CI as the clock generator rows of
 `signoff/clkgen_crossed.toml`.
+`make doc-runs` runs the model, int1_settle and bias_startup at tt into build/doc, and
+`make -B plots` then draws the datasheet's plots from that run. `make recovery` runs the
+model's overload and reset recovery with the block parameters of that run.
 `signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the list in `signoff/pending`, which `.ci/run` prints, so
 the design is not signed off while that list holds a row. `.ci/run` installs what it
@@ -172,13 +188,16 @@ on SIGNOFF FAIL or ERROR.
 
 | Folder | Contents |
 |---|---|
+| model/ | the real-number model of the modulator and its runs (SystemVerilog) |
+| rtl/ | sinc3_decim (SystemVerilog) |
+| flow/ | the configuration of sinc3_decim for the OpenROAD flow |
 | cells/ | one SPICE subcircuit per block (bias, clkgen, ota1, ota2, comparator, and int1, which holds ota1 and is drawn) and the wiring of int2 and the modulator (sdm2) |
 | layout/ | the Magic Tcl script that draws int1: its shared procedures, ota1, the capacitor array with its switches, and the top cell |
 | benches/ | ngspice decks, one per bench of the sign-off configuration, their shared rigs, and the crossed-corner configuration of make crossed |
-| scripts/ | measurements made outside ngspice (bitstream mean and sine fit, settling and booster recovery, noise folding, clock phase edges, gaps and overlap, wiring capacitance of a net), the stall census, and the layout's helpers (EXTBlock, joining extracted fingers, the picture) |
+| scripts/ | measurements made outside ngspice (bitstream mean and sine fit, settling and booster recovery, noise folding, clock phase edges, gaps and overlap, wiring capacitance of a net, SNDR, the model's block parameters and swing agreement), the model bench, the decimator's bench and flow scripts, the stall census, the layout's helpers (EXTBlock, joining extracted fingers, the picture) and the datasheet plots |
 | tests/ | tests of those measurements, and their input cases |
 | signoff/ | the sign-off configurations (the modulator, the drawn int1, and the clock generator at its crossed corner), the locked limits and the pending list |
-| doc/ | the design review, the design notes and the layout picture |
+| doc/ | the datasheet with its plots, the design review and the design notes |
 
 ## Simulation cost
 
@@ -204,7 +223,14 @@ to 2.3 ms per iteration, against the 150 CPU-minutes that `make test` may take o
 machine that runs it. CPU seconds per iteration vary that much between the machines and
 runs here, and on the slowest seen (about 3.3 ms per iteration) this run would take about
 230 CPU-minutes, close to two hours of wall time on two cores, at the edge of CI's 120
-minutes. The cost therefore stays in `signoff/pending` with these figures. The planted
-phase swap rebuilds and extracts the layout and reruns int1_settle at the 12 conditions
-(77 s of wall time); the drawn int1's DRC, LVS, extraction and layout fault take under a
-minute.
+minutes. The cost therefore stays in `signoff/pending` with these figures.
+
+Those runs had no model bench and no decimator. The model bench simulates its blocks at
+four conditions a corner and runs a 243-cycle transistor run of the whole modulator, about
+1,000 to 1,150 CPU-s at each of tt, ss and ff (signoff sim runs of 2026-12-21 beside other
+jobs), and the decimator's flow takes about 4 CPU-minutes, which brings `make test` to an
+estimated 165 CPU-minutes on this machine. The planted phase swap rebuilds and extracts
+the layout and reruns int1_settle at the 12 conditions (77 s of wall time). The planted
+reversal of int1's DAC references rebuilds the layout too and stops the model bench after
+its weight run at each corner. The drawn int1's DRC, LVS, extraction and layout fault take
+under a minute.
