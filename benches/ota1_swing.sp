@@ -1,5 +1,8 @@
 ota1 open-loop gain against output swing in the first integrator, static
 .param vdd=1.2
+* input step of the two halves of the transfer curve
+.param sweepstep=4u
+.csparam sweepstep={sweepstep}
 .include cells/ota1.spice
 .include cells/int1.spice
 
@@ -75,12 +78,13 @@ echo "ota1_current_ua = $&iota"
 * finer sweep about zero gives the zero-output gain its points.
 set wr_singlescale
 set wr_vecnames
-dc vdiff 0 30m 4u
+dc vdiff 0 30m $&sweepstep
 let cm = 1e3*((v(outp) + v(outn))/2 - v(vcmo))
 let cmmax = vecmax(abs(cm))
 echo "largest output common-mode error, positive half: $&cmmax mV"
 wrdata ota1_swing_pos.txt v(outp) v(outn) cm
-dc vdiff 0 -30m -4u
+let backstep = -sweepstep
+dc vdiff 0 -30m $&backstep
 let cm = 1e3*((v(outp) + v(outn))/2 - v(vcmo))
 let cmmax = vecmax(abs(cm))
 echo "largest output common-mode error, negative half: $&cmmax mV"

@@ -1269,7 +1269,27 @@ Model bench cost
    iterations, 1,100 to 1,110 per clock) and the block runs about 100 s per
    condition. The first model interpolated its gain tables by a linear
    search, and Icarus took 18 s for each 2¹⁶-cycle run; a search by halving
-   gives the same bits in 8.5 s.
+   gives the same bits in 8.5 s. The swing sweeps of the model bench now
+   step the input by 16 µV instead of the 4 µV of the sign-off's ota1_swing,
+   since the gain tables need a point every 50 mV of output.
+
+DAC-sign fault that was no catch
+   The first planted DAC fault reversed the references of int1's DAC
+   switches in int1 itself (schematic and layout). The model bench's weight
+   fit then found a DAC weight of -0.245 V, refused it and exited without
+   figures. signoff counts a bench that gives no value as a crash, not as a
+   caught fault, and the CI run of b968e43 failed on it. A model fitted to
+   that int1 would also have followed the transistors to the same rail. The
+   fault now exchanges int1's DAC selects where the modulator wires int1 to
+   the clock generator, which the block rigs do not use, so the transistors'
+   first integrator runs to one rail while the model in lockstep runs to the
+   other. The swing error now compares each side's peak and divides by the
+   transistors' larger peak, because the first form divided by each side's
+   own peak and refused a v1 that never changed sign. The bench prints the
+   swing error first, and where the transistors' v1 reaches a part of the
+   sweep where ota1 has less than 20 dB of gain, ota1 was saturated and the
+   bench gives no SNDR, so the planted fault costs one transistor run and
+   the blocks at the corner's own condition.
 
 sinc3_decim
 -----------

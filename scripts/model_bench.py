@@ -28,6 +28,11 @@ CONDITIONS = [(1.08, 0), (1.08, 85), (1.32, 0), (1.32, 85)]
 COMPARE_FROM = 43
 COMPARE_CYCLES = 200
 MODEL_SOURCES = ["model/sdm2_model.sv", "model/sdm2_run.sv"]
+# The gain tables have a point every 50 mV of output, for which a sweep step of
+# 16 uV is fine enough; the swing benches of the sign-off keep their 4 uV.
+SWEEP = [".param sweepstep=16u"]
+# ota1 with less gain than this at the transistors' peak v1 was saturated
+SATURATED_DB = 20
 
 
 class BenchError(Exception):
@@ -106,14 +111,14 @@ def flatten_probes(lines, bodies):
     return [re.sub(r"v\((x\w+)\.([\w.]+)\)", rename, line, flags=re.IGNORECASE) for line in lines]
 
 
-def write_deck(name, folder, vdd, temp, header, netlist):
+def write_deck(name, folder, vdd, temp, header, netlist, extra=()):
     """The bench deck for this corner's process at the given supply and temperature."""
     bodies = subcircuits(netlist)
     lines = expand(f"benches/{name}.sp", set(bodies))
     title, body = lines[0], lines[1:]
     body = flatten_probes(body, bodies)
     end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
-    condition = [f".param vdd={vdd}", f".temp {temp}"]
+    condition = [f".param vdd={vdd}", f".temp {temp}", *extra]
     deck = [title, f".include {header}", *condition, f".include {netlist}", *body[:end], *condition, ".end"]
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{name}.sp")
@@ -122,9 +127,9 @@ def write_deck(name, folder, vdd, temp, header, netlist):
     return path
 
 
-def simulate(name, folder, vdd, temp, header, netlist):
+def simulate(name, folder, vdd, temp, header, netlist, extra=()):
     """Run one deck in its own folder; the log must end without an error."""
-    deck = write_deck(name, folder, vdd, temp, header, netlist)
+    deck = write_deck(name, folder, vdd, temp, header, netlist, extra)
     log(f"  {name} at {vdd} V, {temp} C")
     with open(os.path.join(folder, "run.log"), "w") as output:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -186,13 +191,13 @@ def weights(folder, vdd, temp, header, netlist):
             "offset2": c2, "residue2": model_fit.settle_residue(settle2, phase2, 0.01)}, phase2
 
 
-def block_parameters(folder, vdd, temp, header, netlist, phase2):
-    """Gain against swing of both OTAs, and settling and noise of int1."""
+def swing_and_settling(folder, vdd, temp, header, netlist, phase2):
+    """Gain against swing of both OTAs, and the settling of int1."""
     parameters = {}
     for stage in (1, 2):
         name = f"ota{stage}_swing"
         where = os.path.join(folder, name)
-        simulate(name, where, vdd, temp, header, netlist)
+        simulate(name, where, vdd, temp, header, netlist, SWEEP)
         vin, vout = swing_gain.read_halves(os.path.join(where, f"{name}_pos.txt"), os.path.join(where, f"{name}_neg.txt"))
         parameters[f"gain{stage}"] = model_fit.gain_table(vin, vout)
 
@@ -202,17 +207,21 @@ def block_parameters(folder, vdd, temp, header, netlist, phase2):
     settle1, step = settle.settle_time(time, data["v(p2)"], data["v(outp)"] - data["v(outn)"])
     parameters["residue1"] = model_fit.settle_residue(settle1, phase2, settle.BAND)
 
-    where = os.path.join(folder, "int1_noise")
-    simulate("int1_noise", where, vdd, temp, header, netlist)
-    noise = run_post(["noise_fold.py", "--temp", str(temp)], where, "inband_uvrms")
-    parameters["noise_rms"] = noise * 1e-6 * math.sqrt(OSR)
-
     gains1 = [db for _, db in parameters["gain1"]]
     gains2 = [db for _, db in parameters["gain2"]]
     log(f"  ota1 gain {min(gains1):.1f} to {max(gains1):.1f} dB over {parameters['gain1'][0][0]:+.2f} to "
         f"{parameters['gain1'][-1][0]:+.2f} V; ota2 {min(gains2):.1f} to {max(gains2):.1f} dB")
-    log(f"  int1 settles in {settle1 * 1e9:.1f} ns (step {step * 1e3:.1f} mV); noise {noise:.1f} uVrms in band")
+    log(f"  int1 settles in {settle1 * 1e9:.1f} ns (step {step * 1e3:.1f} mV)")
     return parameters
+
+
+def noise(folder, vdd, temp, header, netlist):
+    """Input-referred noise of int1, as white noise per sample."""
+    where = os.path.join(folder, "int1_noise")
+    simulate("int1_noise", where, vdd, temp, header, netlist)
+    inband = run_post(["noise_fold.py", "--temp", str(temp)], where, "inband_uvrms")
+    log(f"  int1 noise {inband:.1f} uVrms in band")
+    return {"noise_rms": inband * 1e-6 * math.sqrt(OSR)}
 
 
 def run_post(command, folder, name):
@@ -327,52 +336,66 @@ def main(argv):
             raise BenchError(f"missing tool {tool}")
     log(f"model bench at {corner}, {vdd} V, {temp} C")
 
-    # weights first, so that a broken integrator stops the bench early
+    # weights and the blocks at this corner first, so that a broken block stops
+    # the bench before its transistor run
     log("weights of both integrators")
     shared, phase2 = weights(os.path.join(folder, "weights"), vdd, temp, header, netlist)
-    where = os.path.join(folder, "comparator")
-    offset = printed(simulate("comparator", where, vdd, temp, header, netlist), "offset_mv")
-    shared["comparator_offset"] = offset * 1e-3
-    log(f"  comparator offset {offset:+.3f} mV")
-
-    conditions = list(CONDITIONS)
-    if (vdd, temp) not in conditions:
-        conditions.append((vdd, temp))
-    blocks = {}
-    for condition in conditions:
-        log(f"blocks at {condition[0]} V, {condition[1]} C")
-        where = os.path.join(folder, f"vdd_{condition[0]}_temp_{condition[1]:g}")
-        blocks[condition] = dict(shared, **block_parameters(where, *condition, header, netlist, phase2))
-
-    # model SNDR at the four conditions, dynamic range at this corner's own
-    binary = compile_model(os.path.join(folder, "model"))
-    results = []
-    for condition in CONDITIONS:
-        where = os.path.join(folder, "model", f"sine_vdd_{condition[0]}_temp_{condition[1]:g}")
-        bits = sine_run(binary, where, blocks[condition], SINE_AMPLITUDE, seed)
-        sndr = spectrum_figure(bits, SINE_AMPLITUDE, "sndr_db")
-        log(f"  model SNDR at {condition[0]} V, {condition[1]} C: {sndr:.2f} dB")
-        results.append(sndr)
-    own = blocks[(vdd, temp)]
-    low_amplitude = FULL_SCALE * 10 ** (LOW_LEVEL_DBFS / 20)
-    bits = sine_run(binary, os.path.join(folder, "model", "low_level"), own, low_amplitude, seed)
-    dynamic_range = spectrum_figure(bits, low_amplitude, "dr_db", ["--low-level-dbfs", str(LOW_LEVEL_DBFS)])
-    free = os.path.join(folder, "model", "swing")
-    sine_run(binary, free, own, SINE_AMPLITUDE, seed, v1=True)
+    own = (vdd, temp)
+    log(f"blocks at {vdd} V, {temp:g} C")
+    here = os.path.join(folder, f"vdd_{vdd}_temp_{temp:g}")
+    blocks = {own: dict(shared, **swing_and_settling(here, vdd, temp, header, netlist, phase2))}
 
     # transistor run, then the model in lockstep with it
     log("transistor run of a -6 dBFS sine")
     where = os.path.join(folder, "transistor")
     simulate("model_sine", where, vdd, temp, header, netlist)
-    error, transistor, model = lockstep(binary, os.path.join(folder, "lockstep"), own, seed,
+    binary = compile_model(os.path.join(folder, "model"))
+    error, transistor, model = lockstep(binary, os.path.join(folder, "lockstep"), blocks[own], seed,
                                         os.path.join(where, "model_sine.txt"))
     log(f"  v1 peaks: transistors {transistor.max() * 1e3:+.1f} / {transistor.min() * 1e3:+.1f} mV, "
         f"model {model.max() * 1e3:+.1f} / {model.min() * 1e3:+.1f} mV")
+    wave.report("swing_error_pct", error)
+
+    # The SNDR of the model stands for the transistors only where they worked as a
+    # modulator. With ota1 saturated it would describe another circuit, so the bench
+    # stops here and prints no SNDR or dynamic range.
+    peak = np.abs(transistor).max()
+    gain = dict(blocks[own]["gain1"])
+    edge = min((volts for volts in gain if abs(volts) >= peak), key=abs, default=None)
+    if edge is None or gain[edge] < SATURATED_DB:
+        log(f"ota1 was saturated in the transistor run (v1 peak {peak * 1e3:.0f} mV), so no SNDR is given")
+        return
+
+    # noise and comparator here, then every block at the four conditions
+    blocks[own].update(noise(here, vdd, temp, header, netlist))
+    where = os.path.join(folder, "comparator")
+    offset = printed(simulate("comparator", where, vdd, temp, header, netlist), "offset_mv")
+    shared["comparator_offset"] = offset * 1e-3
+    blocks[own]["comparator_offset"] = offset * 1e-3
+    log(f"  comparator offset {offset:+.3f} mV")
+    for condition in CONDITIONS:
+        if condition == own:
+            continue
+        log(f"blocks at {condition[0]} V, {condition[1]:g} C")
+        where = os.path.join(folder, f"vdd_{condition[0]}_temp_{condition[1]:g}")
+        blocks[condition] = dict(shared, **swing_and_settling(where, *condition, header, netlist, phase2),
+                                 **noise(where, *condition, header, netlist))
+
+    # model SNDR at the four conditions, dynamic range at this corner's own
+    results = []
+    for condition in CONDITIONS:
+        where = os.path.join(folder, "model", f"sine_vdd_{condition[0]}_temp_{condition[1]:g}")
+        bits = sine_run(binary, where, blocks[condition], SINE_AMPLITUDE, seed)
+        sndr = spectrum_figure(bits, SINE_AMPLITUDE, "sndr_db")
+        log(f"  model SNDR at {condition[0]} V, {condition[1]:g} C: {sndr:.2f} dB")
+        results.append(sndr)
+    low_amplitude = FULL_SCALE * 10 ** (LOW_LEVEL_DBFS / 20)
+    bits = sine_run(binary, os.path.join(folder, "model", "low_level"), blocks[own], low_amplitude, seed)
+    dynamic_range = spectrum_figure(bits, low_amplitude, "dr_db", ["--low-level-dbfs", str(LOW_LEVEL_DBFS)])
+    sine_run(binary, os.path.join(folder, "model", "swing"), blocks[own], SINE_AMPLITUDE, seed, v1=True)
 
     wave.report("sndr_db", min(results))
     wave.report("dr_db", dynamic_range)
-    wave.report("swing_error_pct", error)
-
 
 if __name__ == "__main__":
     try:

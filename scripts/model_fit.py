@@ -14,6 +14,8 @@ FIT_RESIDUAL = 2e-3
 # step of the open-loop gain table, and its distance from the end of the sweep
 GAIN_STEP = 0.05
 GAIN_MARGIN = 0.03
+# least peak of a transistor v1 record that counts as a swing
+MIN_SWING = 0.05
 
 
 def cycle_samples(time, clock, signals, y=None):
@@ -89,15 +91,20 @@ def settle_residue(settle_time, phase_time, band):
 
 
 def peak_error(transistor, model):
-    """Larger relative error of the positive and the negative peak, in percent."""
+    """Larger error of the positive and the negative peak, in percent of the
+    transistors' peak swing.
+
+    Each side is compared on its own, so a model that swings to the other rail
+    from the transistors does not pass on its magnitude alone.
+    """
     transistor = np.asarray(transistor, dtype=float)
     model = np.asarray(model, dtype=float)
     if transistor.size != model.size or transistor.size < 10:
         raise wave.MeasureError("the two v1 records differ in length or are too short")
     if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
         raise wave.MeasureError("non-finite v1 sample")
-    high, low = transistor.max(), transistor.min()
-    if high <= 0 or low >= 0:
-        raise wave.MeasureError("the transistor v1 does not swing to both sides")
-    errors = (abs(model.max() - high) / high, abs(model.min() - low) / -low)
-    return 100 * max(errors)
+    swing = np.abs(transistor).max()
+    if swing < MIN_SWING:
+        raise wave.MeasureError(f"the transistor v1 peaks at {swing * 1e3:.1f} mV, so it did not swing")
+    errors = (abs(model.max() - transistor.max()), abs(model.min() - transistor.min()))
+    return 100 * max(errors) / swing

@@ -115,15 +115,29 @@ def test_peak_error_worst_side_both_orders():
     assert model_fit.peak_error(sine(), sine(high=0.6, low=-0.55)) == pytest.approx(20.0, abs=1e-6)
 
 
+def test_peak_error_counts_in_the_larger_swing():
+    # the negative side is half the positive, and its 25 mV error is 5% of the 0.5 V peak
+    transistor = sine(high=0.5, low=-0.25)
+    assert model_fit.peak_error(transistor, sine(high=0.5, low=-0.275)) == pytest.approx(5.0, abs=1e-6)
+
+
 def test_peak_error_sign_flip():
-    assert model_fit.peak_error(sine(high=0.5, low=-0.25), -sine(high=0.5, low=-0.25)) == pytest.approx(100.0)
+    assert model_fit.peak_error(sine(high=0.5, low=-0.25), -sine(high=0.5, low=-0.25)) == pytest.approx(50.0)
+
+
+def test_peak_error_other_rail():
+    # the transistors held at one rail and the model at the other
+    transistor = np.full(200, 1.0)
+    transistor[0] = 0.9
+    model = np.linspace(0.9, -1.0, 200)
+    assert model_fit.peak_error(transistor, model) == pytest.approx(190.0, abs=1e-6)
 
 
 def test_peak_error_bad_input():
     with pytest.raises(wave.MeasureError):
         model_fit.peak_error(sine(), sine()[:-1])
     with pytest.raises(wave.MeasureError):
-        model_fit.peak_error(np.abs(sine()), sine())
+        model_fit.peak_error(0.01 * sine(), sine())
     broken = sine()
     broken[7] = math.nan
     with pytest.raises(wave.MeasureError):

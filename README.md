@@ -27,8 +27,9 @@ Every bench that holds the first integrator simulates the extraction of its draw
 comparator are schematics. The Source column says which. Each row is judged at the tt,
 ss and ff corners, and where the table says 12 conditions at 1.08 and 1.32 V and at 0 and
 85 °C at each of them. The four planted faults (phase 1 and phase 2 swapped at int1, the
-references of int1's DAC reversed, a Cs1 unit wired to Ci1 in the layout, a comb delay
-dropped from the decimator) are each caught by the row they aim at. The design is not
+DAC selects of int1 exchanged in the modulator's wiring, a Cs1 unit wired to Ci1 in the
+layout, a comb delay dropped from the decimator) are each aimed at one row, which must
+fail. The design is not
 signed off while `signoff/pending` holds a row.
 
 | Row | Limit | Measured | Source | Status |
@@ -226,11 +227,12 @@ runs here, and on the slowest seen (about 3.3 ms per iteration) this run would t
 minutes. The cost therefore stays in `signoff/pending` with these figures.
 
 Those runs had no model bench and no decimator. The model bench simulates its blocks at
-four conditions a corner and runs a 243-cycle transistor run of the whole modulator, about
-1,000 to 1,150 CPU-s at each of tt, ss and ff (signoff sim runs of 2026-12-21 beside other
-jobs), and the decimator's flow takes about 4 CPU-minutes, which brings `make test` to an
-estimated 165 CPU-minutes on this machine. The planted phase swap rebuilds and extracts
-the layout and reruns int1_settle at the 12 conditions (77 s of wall time). The planted
-reversal of int1's DAC references rebuilds the layout too and stops the model bench after
-its weight run at each corner. The drawn int1's DRC, LVS, extraction and layout fault take
-under a minute.
+four conditions a corner and runs a 243-cycle transistor run of the whole modulator, and the
+decimator's flow takes about 4 CPU-minutes. The first CI run with both (commit b968e43)
+printed 2,176 s of wall time for `make test` on 8 cores and 12,279 CPU-s (204.7
+CPU-minutes), at about 2.07 ms per Newton iteration; the model bench took 1,130 to 1,300
+s at each corner, 530 to 550 s of it in its transistor run. The planted swap of int1's
+DAC selects now costs one more transistor run at each corner, with the blocks at the
+corner's own condition (design notes, DAC-sign fault that was no catch). The planted phase
+swap rebuilds and extracts the layout and reruns int1_settle at the 12 conditions (77 s of
+wall time), and the drawn int1's DRC, LVS, extraction and layout fault take under a minute.

@@ -127,9 +127,10 @@ block simulations on the extracted int1 at the same corner.
 
 The four planted faults are each caught by the row they aim at. The swap of phase 1
 and phase 2 at int1 moves the step of v1 to −1.5 to −0.6 mV, and the Cs1 unit wired to
-Ci1 fails LVS (both CI 53530d1). With the references of int1's DAC reversed, the model's
-weight fit finds a DAC weight of −0.24 V and the model bench stops before its transistor
-run, so the swing agreement row has no figure (scratch run at tt, 2026-12-21). The dropped
+Ci1 fails LVS (both CI 53530d1). With int1's DAC selects exchanged in the modulator's wiring,
+the transistors' v1 stays at +1.15 V while the model in lockstep runs to −1.05 V, and the
+swing error reads 190.5% (`signoff sim` of the model bench at tt on a patched copy,
+2026-12-21). The dropped
 comb delay makes all 370 words of the decimator bench fail (`scripts/decim_bench.py` on
 a patched copy, 2026-12-21).
 
@@ -187,7 +188,9 @@ every parameter from block simulations at the corner's process:
 | Input and DAC weights and offset step of both integrators, int2 settling | model_weights, 12 clocked cycles fitted by least squares | the corner's own |
 | Comparator offset | comparator | the corner's own |
 
-It prints the lowest SNDR of the four conditions, the dynamic range at the corner's own
-condition, and the swing error against a 243-cycle transistor run of the whole modulator,
-which the model follows in lockstep from cycle 43 with the transistors' input samples
-and Y.
+The bench first fits the weights and simulates the blocks at the corner's own condition,
+then runs 243 cycles of the whole modulator on transistors and makes the model follow
+them in lockstep from cycle 43 with the transistors' input samples and Y. It prints the
+swing error, and then the lowest SNDR of the four conditions and the dynamic range at the
+corner's own condition. Where the transistors' v1 reaches a part of ota1's sweep with
+less than 20 dB of gain, ota1 was saturated, and the bench gives no SNDR.
