@@ -48,8 +48,9 @@ second table, come from a review of the first cut on transistors.
      - high
      - The model runs in lockstep with the transistor run from its Y and
        input samples, and v1 is sampled once a cycle at the end of phase 1.
-     - The model bench (swing_error_pct), and the planted reversal of int1's
-       DAC references, which its weight fit refuses
+     - The model bench (swing_error_pct), and the planted exchange of int1's
+       DAC selects in the modulator's wiring, which must move it out of its
+       limit
    * - 5
      - At ss with wcs capacitors, 250 µS of input gm and 60° of margin give
        84 ns of settling.

@@ -20,8 +20,9 @@ the 1.2 V supply.
 
 The datasheet (doc/datasheet.md) lists every row with its figure, its source and the run
 that made it, and holds the plots. The figures below come from one CI run (`.ci/run` on a
-clean clone of commit 53530d1 with an empty HOME, 2026-12-21), except the model and
-decimator rows, which come from runs of this release's sources named in the datasheet.
+clean clone of commit b968e43 with an empty HOME, 2026-12-21), which reproduced every
+figure of the earlier CI run of 53530d1 on the same circuits, except the model rows,
+which come from runs of this release's model bench named in the datasheet.
 Every bench that holds the first integrator simulates the extraction of its drawn layout
 (Magic's, with the fingers of each transistor joined); bias, clkgen, ota2 and the
 comparator are schematics. The Source column says which. Each row is judged at the tt,
@@ -47,10 +48,10 @@ signed off while `signoff/pending` holds a row.
 | sine gain at −6 dBFS, 20 kHz, tt | ±0.5 dB | +0.03 dB | extracted int1 in the modulator | met |
 | supply power at tt | ≤ 0.85 mW | 0.525 mW | extracted int1 in the modulator | met |
 | comparator offset, 8 samples at tt (not binding) | none | sigma 4.26 mV, −8.07 to 5.13 mV | schematic | reported |
-| SNDR at −6 dBFS over 20 kHz, lowest of 1.08/1.32 V and 0/85 °C | ≥ 74 dB | 78.92 (tt), 78.98 (ss), 78.25 dB (ff) | model | met |
-| peak v1 of the model against the transistors, 200 cycles at −6 dBFS | ≤ 10% | 1.00% (tt), 0.54% (ss), 1.09% (ff) | model and extracted int1 in the modulator | met |
-| SNDR at tt, stretch | 80 dB | 78.92 dB | model | not met (stretch, gates nothing) |
-| dynamic range at tt, −60 dBFS input, stretch | 84 dB | 85.63 dB | model | met |
+| SNDR at −6 dBFS over 20 kHz, lowest of 1.08/1.32 V and 0/85 °C | ≥ 74 dB | 79.09 (tt), 79.09 (ss), 78.28 dB (ff) | model | met |
+| peak v1 of the model against the transistors, 200 cycles at −6 dBFS | ≤ 10% | 1.00% (tt), 0.53% (ss), 1.03% (ff) | model and extracted int1 in the modulator | met |
+| SNDR at tt, stretch | 80 dB | 79.09 dB | model | not met (stretch, gates nothing) |
+| dynamic range at tt, −60 dBFS input, stretch | 84 dB | 85.47 dB | model | met |
 | sinc3_decim self-checking bench and reset run | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | met |
 | sinc3_decim setup and hold slack, slow and fast, 5% derate | ≥ 0 | 77.48 ns and 0.100 ns | routed netlist | met |
 | sinc3_decim detailed route violations | 0 | 0 | routed layout | met |
@@ -203,7 +204,7 @@ on SIGNOFF FAIL or ERROR.
 ## Simulation cost
 
 The whole-modulator transient costs about 1,140 Newton iterations per clock: 1,105 to
-1,144 in the eight whole-modulator runs of the CI run named under Results (extracted
+1,144 in the eight whole-modulator runs of the CI runs of 53530d1 and b968e43 (extracted
 int1, ngspice 45 with KLU, reltol 1e-3, a 2 ns step limit and a breakpoint every 1 ns
 through the 16 ns after each CLK edge), as many as on the schematic before the layout.
 About 300 PSP transistors are evaluated at each time point, the 80 of int1 among them once
@@ -214,7 +215,7 @@ about 910 without a comb, but a step across a gate edge can then stop the transi
 (design notes, Run time with the breakpoint comb, and Census with mismatch samples and a
 1 ns comb).
 
-That CI run printed 1,057 s of wall time for `make test` on 8 cores and 6,428 CPU-s
+The CI run of 53530d1 printed 1,057 s of wall time for `make test` on 8 cores and 6,428 CPU-s
 (107.1 CPU-minutes) for the whole run, of which the eight whole-modulator runs took 4,039
 CPU-s at 1.49 ms per Newton iteration, and the unit tests 3.5 minutes of wall time. A
 second run on commit 5d3e422, which changed only documents, printed 980 s and 6,086 CPU-s

@@ -65,13 +65,15 @@ stages hold only bits sampled since, and then every 128 clocks.
 
 The figures come from the runs named in the last column:
 
-- CI 53530d1 is `.ci/run` on a clean clone of commit 53530d1 with an empty HOME. The
-  circuits and benches of those rows are unchanged since.
+- CI b968e43 is `.ci/run` on a clean clone of commit b968e43 with an empty HOME
+  (2026-12-21). It reproduced every figure of the earlier CI run of 53530d1 on the same
+  circuits. It failed only on the first form of the planted DAC fault, which later commits
+  changed (design notes, DAC-sign fault that was no catch), together with the model
+  bench's gain sweeps and swing error.
 - The model rows at ss and ff come from `signoff sim signoff/watsd2.toml model --corner C`
   of this release's sources (2026-12-21), those at tt from `make doc-runs`, which also
   made the plots below.
-- The decimator rows come from `scripts/decim_bench.py` and `scripts/decim_flow.py` run
-  on this release's sources (2026-12-21).
+- The decimator rows come from CI b968e43, whose decimator is this release's.
 
 Source says what was simulated. Extracted means that every block is transistors and int1
 is its extracted layout. Model means the real-number model with parameters taken from
@@ -81,58 +83,57 @@ block simulations on the extracted int1 at the same corner.
 
 | Row | Limit | Measured | Source | Run |
 |---|---|---|---|---|
-| SNDR at −6 dBFS over 20 kHz, lowest of 1.08/1.32 V and 0/85 °C | ≥ 74 dB | 78.92 (tt), 78.98 (ss), 78.25 dB (ff) | model | make doc-runs (tt), signoff sim (ss, ff) |
-| In-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 15.8 to 18.8 µVrms at 12 conditions | extracted | CI 53530d1 |
-| ota1 open-loop DC gain in its phase-2 network | ≥ 48 dB | 71.7 to 79.0 dB at 12 | extracted | CI 53530d1 |
-| ota1 loop phase margin, phase 2 | ≥ 60° | 78.1 to 80.7° at 12 | extracted | CI 53530d1 |
-| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 39.0 to 69.9 ns at 12 (worst ss 1.08 V 0 °C) | extracted | CI 53530d1 |
-| Bitstream mean at +0.25 FS over 256 cycles | 0.22 to 0.28 | 0.250 (tt, ss and ff) | extracted | CI 53530d1 |
-| Supply power of the modulator and clock generator, tt | ≤ 0.85 mW | 0.525 mW | extracted | CI 53530d1 |
-| Model against transistors, peak v1 over 200 cycles of a −6 dBFS sine | ≤ 10% | 1.00% (tt), 0.54% (ss), 1.09% (ff) | model and extracted | make doc-runs (tt), signoff sim (ss, ff) |
-| SNDR at tt, stretch | 80 dB | 78.92 dB, not met | model | make doc-runs |
-| Dynamic range, −60 dBFS input, tt, stretch | 84 dB | 85.63 dB (ss 85.9, ff 85.5) | model | make doc-runs (tt), signoff sim (ss, ff) |
-| Comparator offset, 8 mismatch samples at tt (not binding) | none | sigma 4.26 mV, −8.07 to 5.13 mV | schematic | CI 53530d1 |
+| SNDR at −6 dBFS over 20 kHz, lowest of 1.08/1.32 V and 0/85 °C | ≥ 74 dB | 79.09 (tt), 79.09 (ss), 78.28 dB (ff) | model | make doc-runs (tt), signoff sim (ss, ff) |
+| In-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 15.8 to 18.8 µVrms at 12 conditions | extracted | CI b968e43 |
+| ota1 open-loop DC gain in its phase-2 network | ≥ 48 dB | 71.7 to 79.0 dB at 12 | extracted | CI b968e43 |
+| ota1 loop phase margin, phase 2 | ≥ 60° | 78.1 to 80.7° at 12 | extracted | CI b968e43 |
+| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 39.0 to 69.9 ns at 12 (worst ss 1.08 V 0 °C) | extracted | CI b968e43 |
+| Bitstream mean at +0.25 FS over 256 cycles | 0.22 to 0.28 | 0.250 (tt, ss and ff) | extracted | CI b968e43 |
+| Supply power of the modulator and clock generator, tt | ≤ 0.85 mW | 0.525 mW | extracted | CI b968e43 |
+| Model against transistors, peak v1 over 200 cycles of a −6 dBFS sine | ≤ 10% | 1.00% (tt), 0.53% (ss), 1.03% (ff) | model and extracted | make doc-runs (tt), signoff sim (ss, ff) |
+| SNDR at tt, stretch | 80 dB | 79.09 dB, not met | model | make doc-runs |
+| Dynamic range, −60 dBFS input, tt, stretch | 84 dB | 85.47 dB (ss 86.0, ff 85.2) | model | make doc-runs (tt), signoff sim (ss, ff) |
+| Comparator offset, 8 mismatch samples at tt (not binding) | none | sigma 4.26 mV, −8.07 to 5.13 mV | schematic | CI b968e43 |
 
 ### Main function, stability, start-up and logic
 
 | Row | Limit | Measured | Source | Run |
 |---|---|---|---|---|
-| Sine gain at −6 dBFS, 20 kHz, tt | ±0.5 dB | +0.03 dB | extracted | CI 53530d1 |
-| Bitstream mean under mismatch, 4 samples at tt | 0.22 to 0.28 | 0.242 to 0.250 | extracted | CI 53530d1 |
-| ota1 common-mode loop phase margin | ≥ 45° | 83.2 to 84.0° at 12 | extracted | CI 53530d1 |
-| ota2 loop phase margin, phase 2 | ≥ 60° | 91.2 to 93.1° at 12 | schematic | CI 53530d1 |
-| ota2 common-mode loop phase margin | ≥ 45° | 90.4 to 91.7° at 12 | schematic | CI 53530d1 |
-| Bias current 100 µs after a 1 ms supply ramp | 5 to 20 µA | 7.62 to 14.87 µA at 12 | schematic | CI 53530d1 |
-| Decimator self-checking bench, failures | 0 | 0 (370 words) | RTL in Icarus, with the model's bitstream | decim_bench |
-| Decimator outputs unknown after reset | 0 | 0 | RTL in Icarus | decim_bench |
-| Decimator setup slack, slow and fast, 5% derate | ≥ 0 | 77.48 ns | routed netlist, OpenSTA | decim_flow |
-| Decimator hold slack, slow and fast, 5% derate | ≥ 0 | 0.100 ns (fast; slow 0.315 ns) | routed netlist, OpenSTA | decim_flow |
-| Detailed route violations | 0 | 0 | routed layout | decim_flow |
+| Sine gain at −6 dBFS, 20 kHz, tt | ±0.5 dB | +0.03 dB | extracted | CI b968e43 |
+| Bitstream mean under mismatch, 4 samples at tt | 0.22 to 0.28 | 0.242 to 0.250 | extracted | CI b968e43 |
+| ota1 common-mode loop phase margin | ≥ 45° | 83.2 to 84.0° at 12 | extracted | CI b968e43 |
+| ota2 loop phase margin, phase 2 | ≥ 60° | 91.2 to 93.1° at 12 | schematic | CI b968e43 |
+| ota2 common-mode loop phase margin | ≥ 45° | 90.4 to 91.7° at 12 | schematic | CI b968e43 |
+| Bias current 100 µs after a 1 ms supply ramp | 5 to 20 µA | 7.62 to 14.87 µA at 12 | schematic | CI b968e43 |
+| Decimator self-checking bench, failures | 0 | 0 (370 words) | RTL in Icarus, with the model's bitstream | CI b968e43 |
+| Decimator outputs unknown after reset | 0 | 0 | RTL in Icarus | CI b968e43 |
+| Decimator setup slack, slow and fast, 5% derate | ≥ 0 | 77.48 ns | routed netlist, OpenSTA | CI b968e43 |
+| Decimator hold slack, slow and fast, 5% derate | ≥ 0 | 0.100 ns (fast; slow 0.315 ns) | routed netlist, OpenSTA | CI b968e43 |
+| Detailed route violations | 0 | 0 | routed layout | CI b968e43 |
 
 ### Rows of the project
 
 | Row | Limit | Measured | Source | Run |
 |---|---|---|---|---|
-| ota1 gain at ±0.34 V per side | ≥ 42 dB | 48.5 to 77.4 dB at 12 | extracted | CI 53530d1 |
-| Step of v1 over the measured phase 2 | 490 to 510 mV | 496.6 to 498.3 mV at 12 | extracted | CI 53530d1 |
-| ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 26.4 to 51.2 ns at 12 | extracted | CI 53530d1 |
-| ota1 NMOS- and PMOS-cascode booster margins | ≥ 45° | 53.6 to 56.7° and 63.7 to 71.1° at 12 | extracted | CI 53530d1 |
-| ota2 NMOS-cascode booster margin | ≥ 45° | 61.4 to 65.0° at 12 | schematic | CI 53530d1 |
-| Fastest switch-gate edge | ≥ 1.0 ns | 1.09 to 1.80 ns at 12 | schematic | CI 53530d1 |
-| Phase overlap margin at 0.25 V from the rail | ≥ 0.5 ns | 0.87 to 2.68 ns at 12 | schematic | CI 53530d1 |
-| Non-overlap gap at mid-swing | 1.5 to 5 ns | 1.80 to 4.25 ns at 12 | schematic | CI 53530d1 |
-| Clock generator supply current | ≤ 40 µA | 4.8 to 7.3 µA at 12 | schematic | CI 53530d1 |
-| Cs1/Ci1 of each half as drawn | 0.495 to 0.505 | 0.4998 (P), 0.4999 (N) at tt, ss, ff | extracted | CI 53530d1 |
-| int1 area | ≤ 30,000 µm² | 29,476 µm² | layout | CI 53530d1 |
+| ota1 gain at ±0.34 V per side | ≥ 42 dB | 48.5 to 77.4 dB at 12 | extracted | CI b968e43 |
+| Step of v1 over the measured phase 2 | 490 to 510 mV | 496.6 to 498.3 mV at 12 | extracted | CI b968e43 |
+| ota1 cascode gates back within 5 mV after a full DAC step | ≤ 80 ns | 26.4 to 51.2 ns at 12 | extracted | CI b968e43 |
+| ota1 NMOS- and PMOS-cascode booster margins | ≥ 45° | 53.6 to 56.7° and 63.7 to 71.1° at 12 | extracted | CI b968e43 |
+| ota2 NMOS-cascode booster margin | ≥ 45° | 61.4 to 65.0° at 12 | schematic | CI b968e43 |
+| Fastest switch-gate edge | ≥ 1.0 ns | 1.09 to 1.80 ns at 12 | schematic | CI b968e43 |
+| Phase overlap margin at 0.25 V from the rail | ≥ 0.5 ns | 0.87 to 2.68 ns at 12 | schematic | CI b968e43 |
+| Non-overlap gap at mid-swing | 1.5 to 5 ns | 1.80 to 4.25 ns at 12 | schematic | CI b968e43 |
+| Clock generator supply current | ≤ 40 µA | 4.8 to 7.3 µA at 12 | schematic | CI b968e43 |
+| Cs1/Ci1 of each half as drawn | 0.495 to 0.505 | 0.4998 (P), 0.4999 (N) at tt, ss, ff | extracted | CI b968e43 |
+| int1 area | ≤ 30,000 µm² | 29,476 µm² | layout | CI b968e43 |
 
 The four planted faults are each caught by the row they aim at. The swap of phase 1
 and phase 2 at int1 moves the step of v1 to −1.5 to −0.6 mV, and the Cs1 unit wired to
-Ci1 fails LVS (both CI 53530d1). With int1's DAC selects exchanged in the modulator's wiring,
+Ci1 fails LVS (both CI b968e43). With int1's DAC selects exchanged in the modulator's wiring,
 the transistors' v1 stays at +1.15 V while the model in lockstep runs to −1.05 V, and the
 swing error reads 190.5% (`signoff sim` of the model bench at tt on a patched copy,
 2026-12-21). The dropped
-comb delay makes all 370 words of the decimator bench fail (`scripts/decim_bench.py` on
-a patched copy, 2026-12-21).
+comb delay makes all 370 words of the decimator bench fail (CI b968e43).
 
 ## Typical curves
 
@@ -166,7 +167,7 @@ With the tt block parameters the model holds each integrator within the range ov
 its OTA was swept (v1 within ±1.05 V and v2 within ±0.95 V at 1.2 V). An input of 0.6 V,
 1.2 times full scale, held for 1,000 cycles drives both integrators to that limit. After
 it ends and the −6 dBFS sine returns, v1 and v2 are back within 1.1 times the range of an
-undisturbed run after 7 cycles and stay there. RST for two cycles in the middle of a run
+undisturbed run after 10 cycles and stay there. RST for two cycles in the middle of a run
 clears both integrators, which then stay within that range from the first cycle (`make
 recovery`, model with the block parameters of `make doc-runs`, 2026-12-21). The
 decimator adds its own memory: after RST falls DVALID rises again at the 386th clock,
