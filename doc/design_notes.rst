@@ -1260,6 +1260,24 @@ Drift in lockstep
    the same run agrees within 0.95%, the largest difference being 7 mV
    (scratch run of the tt bench, 2026-12-21).
 
+Probes of the extracted int1 in the model's decks
+   The model bench assembles its decks from the sign-off's, and names inner
+   nodes of int1 as its flat extraction does (xint1.xota_vbn for
+   xint1.xota.vbn). The first version looked for the cell's name on the
+   instance's first line only, missed it on int1's continuation lines, and
+   ota1_swing stopped at its operating point on the unknown node. The bench
+   now joins continuation lines before it reads an instance's cell, and a
+   test checks the renaming on a continued instance.
+
+Recovery measured on the bare range
+   The first recovery count took the loop as recovered once v1 and v2 stayed
+   inside the largest values of an undisturbed run. After a reset the
+   trajectory differs, its peaks move by a few millivolts from cycle to
+   cycle, and one late peak above the reference gave 4,623 cycles for a reset
+   that clears both integrators. The range now has a margin of 1.1, and the
+   same runs give 0 cycles after the reset and 10 after the overload (tests
+   of the count with values at 1.08 and 1.12 times the range).
+
 Model bench cost
    The model bench runs ota1_swing, ota2_swing, int1_settle and int1_noise
    at the four conditions of each corner, the weight and comparator runs at

@@ -234,6 +234,8 @@ printed 2,176 s of wall time for `make test` on 8 cores and 12,279 CPU-s (204.7
 CPU-minutes), at about 2.07 ms per Newton iteration; the model bench took 1,130 to 1,300
 s at each corner, 530 to 550 s of it in its transistor run. The planted swap of int1's
 DAC selects now costs one more transistor run at each corner, with the blocks at the
-corner's own condition (design notes, DAC-sign fault that was no catch). The planted phase
+corner's own condition (design notes, DAC-sign fault that was no catch). With the fault
+in that form, the CI run of 71d7ace printed 2,404 s of wall time and 10,021 CPU-s (167.0
+CPU-minutes) at about 1.44 ms per Newton iteration. The planted phase
 swap rebuilds and extracts the layout and reruns int1_settle at the 12 conditions (77 s of
 wall time), and the drawn int1's DRC, LVS, extraction and layout fault take under a minute.
