@@ -23,7 +23,6 @@ module sdm2_run;
   always #(PERIOD / 2.0) clk = ~clk;
 
   string mode;
-  string path;
   string line;
   integer bits_file = 0;
   integer v1_file = 0;
@@ -51,6 +50,21 @@ module sdm2_run;
     fd = $fopen(name, "w");
     if (fd == 0) begin
       $display("sdm2_run: cannot write %s", name);
+      $fatal(1);
+    end
+    return fd;
+  endfunction
+
+  function automatic integer open_for_reading(input string key);
+    string name;
+    integer fd;
+    if (!$value$plusargs({key, "=%s"}, name)) begin
+      $display("sdm2_run: %s mode needs +%s", mode, key);
+      $fatal(1);
+    end
+    fd = $fopen(name, "r");
+    if (fd == 0) begin
+      $display("sdm2_run: cannot read %s", name);
       $fatal(1);
     end
     return fd;
@@ -101,14 +115,10 @@ module sdm2_run;
     real u;
     integer bit_value;
     integer cycles;
-    if (!$value$plusargs("stimulus=%s", path)) begin
-      $display("sdm2_run: lockstep mode needs +stimulus");
-      $fatal(1);
-    end
-    stimulus_file = $fopen(path, "r");
+    stimulus_file = open_for_reading("stimulus");
     v1_file = open_for_writing("v1");
-    if (stimulus_file == 0 || v1_file == 0) begin
-      $display("sdm2_run: lockstep mode needs a readable +stimulus and +v1");
+    if (v1_file == 0) begin
+      $display("sdm2_run: lockstep mode needs +v1");
       $fatal(1);
     end
 
@@ -158,14 +168,10 @@ module sdm2_run;
     integer reset;
     integer cycles;
     integer output_file;
-    if (!$value$plusargs("input=%s", path)) begin
-      $display("sdm2_run: drive mode needs +input");
-      $fatal(1);
-    end
-    stimulus_file = $fopen(path, "r");
+    stimulus_file = open_for_reading("input");
     output_file = open_for_writing("states");
-    if (stimulus_file == 0 || output_file == 0) begin
-      $display("sdm2_run: drive mode needs a readable +input and +states");
+    if (output_file == 0) begin
+      $display("sdm2_run: drive mode needs +states");
       $fatal(1);
     end
     cycles = 0;
