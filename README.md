@@ -40,7 +40,7 @@ signed off while `signoff/pending` holds a row.
 | ota1 common-mode loop phase margin | ≥ 45° | 83.2 to 84.0° at 12 | extracted int1 | met |
 | ota2 loop phase margin, phase 2 | ≥ 60° | 91.2 to 93.1° at 12 | schematic | met |
 | ota2 common-mode loop phase margin | ≥ 45° | 90.4 to 91.7° at 12 | schematic | met |
-| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 39.0 to 69.9 ns at 12 (worst ss 1.08 V 0 °C) | extracted int1 | met |
+| int1 settling to 0.1% of a full DAC step, from the rise of phase 2 at mid-swing | ≤ 80 ns | 39.0 to 69.9 ns at 12 (worst ss 1.08 V 0 °C) | extracted int1 | met |
 | in-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 15.8 to 18.8 µVrms at 12 | extracted int1 | met |
 | bias reference current after a 1 ms supply ramp | 5 to 20 µA | 7.62 to 14.87 µA at 12 | schematic | met |
 | bitstream mean at +0.25 FS, 256 cycles | 0.22 to 0.28 | 0.250 (tt, ss and ff) | extracted int1 in the modulator | met |

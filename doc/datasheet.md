@@ -87,7 +87,7 @@ block simulations on the extracted int1 at the same corner.
 | In-band input-referred noise, estimate from .noise plus kT/C | ≤ 25 µVrms | 15.8 to 18.8 µVrms at 12 conditions | extracted | CI b968e43 |
 | ota1 open-loop DC gain in its phase-2 network | ≥ 48 dB | 71.7 to 79.0 dB at 12 | extracted | CI b968e43 |
 | ota1 loop phase margin, phase 2 | ≥ 60° | 78.1 to 80.7° at 12 | extracted | CI b968e43 |
-| int1 settling to 0.1% of a full DAC step | ≤ 80 ns | 39.0 to 69.9 ns at 12 (worst ss 1.08 V 0 °C) | extracted | CI b968e43 |
+| int1 settling to 0.1% of a full DAC step, from the rise of phase 2 at mid-swing | ≤ 80 ns | 39.0 to 69.9 ns at 12 (worst ss 1.08 V 0 °C) | extracted | CI b968e43 |
 | Bitstream mean at +0.25 FS over 256 cycles | 0.22 to 0.28 | 0.250 (tt, ss and ff) | extracted | CI b968e43 |
 | Supply power of the modulator and clock generator, tt | ≤ 0.85 mW | 0.525 mW | extracted | CI b968e43 |
 | Model against transistors, peak v1 over 200 cycles of a −6 dBFS sine | ≤ 10% | 1.00% (tt), 0.53% (ss), 1.03% (ff) | model and extracted | make doc-runs (tt), signoff sim (ss, ff) |
